@@ -15,6 +15,7 @@ SETTLING_CYCLES = 5
 SETTLING_DB = 0.05
 ORDER_DEG = 1.0
 SWEEP_OFFSETS_DEG = (-20, -15, -10, -5, 0, 5, 10, 15, 20)
+HARMONICS = (2, 3, 5)
 
 # ngspice prints these when its operating point fails and it ramps the sources instead
 FALLBACK_MARKS = ("Transient op started", "Transient op finished", "Transient op failed")
@@ -169,6 +170,20 @@ def peak_device_voltages(window):
     return max(map(np.max, drain_source)), max(map(np.max, gate_source))
 
 
+def rail_excursion(window):
+    """Largest swing of an output drain above vddpa or below vss (the bench's ground), never below 0."""
+    vddpa = window.samples(VDDPA)
+    drains = [window.samples(CORE_A), window.samples(CORE_B)]
+    beyond = [max(np.max(drain - vddpa), np.max(-drain)) for drain in drains]
+    return max(0.0, *beyond)
+
+
+def harmonics_dbc(window, orders=HARMONICS):
+    """Harmonics of the load voltage relative to its fundamental, {order: dBc}."""
+    load = spectrum.spectrum(window, OUT, LOAD_OHM, highest=max(orders))
+    return {order: relative_db(load.harmonics[order], load.fundamental.power) for order in orders}
+
+
 def relative_db(power, reference):
     if power <= 0 or reference <= 0:
         raise RunError(f"a power of {min(power, reference):.6g} W has no level in dB")
@@ -206,6 +221,13 @@ def percent(ratio):
 
 # benches
 
+def stress_figures(window):
+    """Drain excursion beyond the rails and harmonics at the antenna port, printed at peak and phi_c."""
+    values = {"excursion_v": rail_excursion(window)}
+    values.update({f"h{order}_dbc": level for order, level in harmonics_dbc(window).items()})
+    return values
+
+
 def peak_figures(windows, plan):
     window = windows[90.0]
     output = load_power(window)
@@ -219,12 +241,17 @@ def peak_figures(windows, plan):
         "pae_pct": percent(power_added_efficiency(output, drive, supply)),
         "vds_max_v": drain_source,
         "vgs_max_v": gate_source,
+        **stress_figures(window),
     }
 
 
 def phic_figures(windows, plan):
     window = windows[plan["phi_c"]]
-    return {"de_pct": percent(output_efficiency(window)), "pout_dbm": spectrum.dbm(load_power(window))}
+    return {
+        "de_pct": percent(output_efficiency(window)),
+        "pout_dbm": spectrum.dbm(load_power(window)),
+        **stress_figures(window),
+    }
 
 
 def null_figures(windows, plan):

@@ -1,31 +1,40 @@
 * babrix_core: split final drivers and output inverters of both branches
+* each branch is four unit slices, placed as a common-centroid array (ABBA over BAAB)
+
+* one slice of one branch
+.subckt babrix_core_unit in out pg ng vdd vddpa vss
+
+* pmos-gate driver
+* strong pull-up turns the output pmos off first
+xpgp pg in vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+* weaker pull-down delays the pmos turn-on; 200 um a branch trades drain excursion against shoot-through
+xpgn pg in vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+
+* nmos-gate driver
+* strong pull-down turns the output nmos off first
+xngn ng in vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* weak pull-up delays the nmos turn-on
+xngp ng in vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+
+* output inverter, a quarter of the branch
+* 3.4 mm and 1.26 mm a branch, at wp/wn near 2.7 for the least drain capacitance at 0.8 ohm
+xmp out pg vddpa vddpa sky130_fd_pr__pfet_01v8 w=850 l=0.15 nf=170 ad=123.2 as=124.7 pd=899.3 ps=909.9
+xmn out ng vss vss sky130_fd_pr__nfet_01v8 w=315 l=0.15 nf=63 ad=46.4 as=46.4 pd=338.6 ps=338.6
+.ends babrix_core_unit
+
 .subckt babrix_core in_a in_b out_a out_b vdd vddpa vss
 
-* branch a, pmos-gate driver
-* strong pull-up turns the output pmos off first
-xpgp_a pg_a in_a vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.45 pd=634.8 ps=645.4
-* weaker pull-down delays the pmos turn-on; a longer dead time shifts the edges with the load current
-xpgn_a pg_a in_a vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+* branch a
+xunit_a1 in_a out_a pg_a ng_a vdd vddpa vss babrix_core_unit
+xunit_a2 in_a out_a pg_a ng_a vdd vddpa vss babrix_core_unit
+xunit_a3 in_a out_a pg_a ng_a vdd vddpa vss babrix_core_unit
+xunit_a4 in_a out_a pg_a ng_a vdd vddpa vss babrix_core_unit
 
-* branch a, nmos-gate driver
-* strong pull-down turns the output nmos off first
-xngn_a ng_a in_a vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
-* weak pull-up delays the nmos turn-on
-xngp_a ng_a in_a vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-
-* branch a, output inverter
-* the kit's models bin only up to 1 mm of total width, so each device is written as m equal parts
-* 3.4 mm at wp/wn near 2.7 gives the least drain capacitance for 0.8 ohm average on-resistance
-xmp_a out_a pg_a vddpa vddpa sky130_fd_pr__pfet_01v8 w=850 l=0.15 nf=170 ad=123.2 as=124.7 pd=899.3 ps=909.9 mult=4 m=4
-xmn_a out_a ng_a vss vss sky130_fd_pr__nfet_01v8 w=630 l=0.15 nf=126 ad=91.35 as=92.8 pd=666.5 ps=677.1 mult=2 m=2
-
-* branch b, the same
-xpgp_b pg_b in_b vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.45 pd=634.8 ps=645.4
-xpgn_b pg_b in_b vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
-xngn_b ng_b in_b vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
-xngp_b ng_b in_b vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-xmp_b out_b pg_b vddpa vddpa sky130_fd_pr__pfet_01v8 w=850 l=0.15 nf=170 ad=123.2 as=124.7 pd=899.3 ps=909.9 mult=4 m=4
-xmn_b out_b ng_b vss vss sky130_fd_pr__nfet_01v8 w=630 l=0.15 nf=126 ad=91.35 as=92.8 pd=666.5 ps=677.1 mult=2 m=2
+* branch b
+xunit_b1 in_b out_b pg_b ng_b vdd vddpa vss babrix_core_unit
+xunit_b2 in_b out_b pg_b ng_b vdd vddpa vss babrix_core_unit
+xunit_b3 in_b out_b pg_b ng_b vdd vddpa vss babrix_core_unit
+xunit_b4 in_b out_b pg_b ng_b vdd vddpa vss babrix_core_unit
 
 * estimated wire loads, removed once the core is drawn
 cw_out_a out_a vss 0.3p

@@ -44,7 +44,7 @@ def write_run(plan):
     settle, measure = plan["settle_cycles"], plan["measure_cycles"]
 
     def write(folder, phi, load_volts=2.5, supply_amps=0.05, core_amps=0.03, lag_ps=21.0,
-              order=1, growth_per_cycle=0.0, spikes=None, last_cycle=None):
+              order=1, growth_per_cycle=0.0, spikes=None, last_cycle=None, load_harmonics=None):
         time = sample_times(f0, points, settle - 0.5, settle + measure if last_cycle is None else last_cycle)
         stop = (settle + measure) / f0
         envelope = 1 + growth_per_cycle * (time - stop) * f0
@@ -67,6 +67,8 @@ def write_run(plan):
             "v(xdut.xcore.pg_a)": square(time, f0, phase_a - lag_deg + 180, 0.0, 1.8),
             "v(xdut.xcore.pg_b)": square(time, f0, phase_b + 180, 0.0, 1.8),
         }
+        for order, ratio in (load_harmonics or {}).items():
+            columns["v(out)"] += tone(time, order * f0, ratio * load_volts, 40.0 * order)
         middle = len(time) - points * round(measure) // 2
         for name, value in (spikes or {}).items():
             columns[name][middle] = value

@@ -1,6 +1,7 @@
 import math
 import re
 
+import numpy as np
 import pytest
 
 from babrix import post
@@ -166,6 +167,41 @@ def test_peak_figures(tmp_path, monkeypatch, capsys, write_run):
     assert figures["pae_pct"] == pytest.approx(100 * (output - drive) / 0.144, rel=1e-3)
     assert figures["vds_max_v"] == pytest.approx(2.0, abs=1e-6)
     assert figures["vgs_max_v"] == pytest.approx(1.95, abs=1e-6)
+    assert figures["excursion_v"] == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize(("above", "below", "excursion"), [(1.95, -0.05, 0.15), (1.85, -0.15, 0.15), (1.9, 0.0, 0.1)])
+@pytest.mark.parametrize("high_drain", ["v(xdut.out_a)", "v(xdut.out_b)"])
+def test_rail_excursion_finds_the_worst(tmp_path, monkeypatch, capsys, write_run, above, below, excursion, high_drain):
+    low_drain = "v(xdut.out_b)" if high_drain == "v(xdut.out_a)" else "v(xdut.out_a)"
+    write_run(tmp_path, 90.0, spikes={high_drain: above, low_drain: below})
+
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "peak")
+
+    assert status == 0
+    assert figures["excursion_v"] == pytest.approx(excursion, abs=1e-6)
+
+
+def test_rail_excursion_inside_the_rails_is_zero(tmp_path):
+    time = np.linspace(0, 1e-9, 101)
+    drain = 0.9 + 0.8 * np.sin(2 * np.pi * 1e9 * time)
+    columns = {"v(vddpa)": np.full_like(time, 1.8), "v(xdut.out_a)": drain, "v(xdut.out_b)": drain}
+    window = post.spectrum.Window(post.spectrum.Waveforms(tmp_path, time, columns), 1e9, 1, 0, len(time))
+
+    assert post.rail_excursion(window) == 0.0
+
+
+@pytest.mark.parametrize("bench", ["peak", "phic"])
+def test_harmonics_at_the_load(tmp_path, monkeypatch, capsys, write_run, plan, bench):
+    phi = 90.0 if bench == "peak" else plan["phi_c"]
+    write_run(tmp_path, phi, load_harmonics={2: 0.01, 3: 0.2, 5: 0.05})
+
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, bench)
+
+    assert status == 0
+    assert figures["h2_dbc"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["h3_dbc"] == pytest.approx(20 * math.log10(0.2), abs=0.01)
+    assert figures["h5_dbc"] == pytest.approx(20 * math.log10(0.05), abs=0.01)
 
 
 def test_phic_figures(tmp_path, monkeypatch, capsys, write_run, plan):
