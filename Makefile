@@ -16,5 +16,10 @@ test:
 signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
+# each block's shortest bench at the range crossings of extra/crossings.toml, outside CI
+.PHONY: crossings
+crossings:
+	python3 scripts/crossings.py extra/crossings.toml -j $(JOBS)
+
 setup:
 	python3 -m venv .venv && .venv/bin/python -m pip install -e ".[test,plot]"
