@@ -1,25 +1,27 @@
 * babrix_core: split final drivers and output inverters of both branches
-* each branch is four unit slices, placed as a common-centroid array (ABBA over BAAB)
+* each branch is four unit slices of 5 um fingers, drawn as a common-centroid array (ABBA over BAAB)
+* junction areas and perimeters are those of the drawn fingers, summed as Magic extracts them
 
 * one slice of one branch
 .subckt babrix_core_unit in out pg ng vdd vddpa vss
 
 * pmos-gate driver
 * strong pull-up turns the output pmos off first
-xpgp pg in vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
-* weaker pull-down delays the pmos turn-on; 200 um a branch trades drain excursion against shoot-through
-xpgn pg in vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xpgp pg in vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14 as=15.25 pd=105.6 ps=116.1
+* weaker pull-down delays the pmos turn-on; half of xpgp keeps the drain excursion down
+xpgn pg in vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7 as=8.25 pd=52.8 ps=63.3
 
 * nmos-gate driver
 * strong pull-down turns the output nmos off first
-xngn ng in vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* weak pull-up delays the nmos turn-on
-xngp ng in vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xngn ng in vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.2 as=5.45 pd=31.68 ps=42.18
+* weak pull-up, a pmos no wider than xngn, turns the nmos on late and saves shoot-through at phi_c
+xngp ng in vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.2 as=5.45 pd=31.68 ps=42.18
 
-* output inverter, a quarter of the branch
-* 3.4 mm and 1.26 mm a branch, at wp/wn near 2.7 for the least drain capacitance at 0.8 ohm
-xmp out pg vddpa vddpa sky130_fd_pr__pfet_01v8 w=850 l=0.15 nf=170 ad=123.2 as=124.7 pd=899.3 ps=909.9
-xmn out ng vss vss sky130_fd_pr__nfet_01v8 w=315 l=0.15 nf=63 ad=46.4 as=46.4 pd=338.6 ps=338.6
+* output inverter, a quarter of the branch, drawn as four pmos rows of 30 fingers and two nmos rows of 22
+* 2.4 mm and 0.88 mm a branch: the drawn fingers and straps add about 0.75 pF on each output, so the
+* switches are 0.7 of the 0.8 ohm sizing, trading conduction loss at peak for drain efficiency at phi_c
+xmp out pg vddpa vddpa sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=120 ad=84 as=89 pd=633.6 ps=675.6
+xmn out ng vss vss sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44 ad=30.8 as=33.3 pd=232.32 ps=253.32
 .ends babrix_core_unit
 
 .subckt babrix_core in_a in_b out_a out_b vdd vddpa vss
@@ -35,14 +37,4 @@ xunit_b1 in_b out_b pg_b ng_b vdd vddpa vss babrix_core_unit
 xunit_b2 in_b out_b pg_b ng_b vdd vddpa vss babrix_core_unit
 xunit_b3 in_b out_b pg_b ng_b vdd vddpa vss babrix_core_unit
 xunit_b4 in_b out_b pg_b ng_b vdd vddpa vss babrix_core_unit
-
-* estimated wire loads, removed once the core is drawn
-cw_out_a out_a vss 0.3p
-cw_out_b out_b vss 0.3p
-cw_pg_a pg_a vss 0.15p
-cw_pg_b pg_b vss 0.15p
-cw_ng_a ng_a vss 0.1p
-cw_ng_b ng_b vss 0.1p
-cw_in_a in_a vss 0.05p
-cw_in_b in_b vss 0.05p
 .ends babrix_core

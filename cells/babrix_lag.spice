@@ -6,8 +6,8 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=4
 .ends babrix_lag
 
 * gate capacitance on branch A's lag input, so the lag follows the same devices as the switches
-* sized at tt for the deepest null, 26 ps of lag
+* sized on the extracted core, between the deepest null at tt and the best null at ss_hot
 .subckt babrix_lag_load a vdd vss
-xn vss a vss vss sky130_fd_pr__nfet_01v8 w=110 l=0.15 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127
-xp vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=275 l=0.15 nf=55 ad=40.6 as=40.6 pd=296.2 ps=296.2
+xn vss a vss vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7
+xp vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=345 l=0.15 nf=69 ad=50.75 as=50.75 pd=370.3 ps=370.3
 .ends babrix_lag_load

@@ -43,8 +43,9 @@ xlm a2 out ind_q14 l=7.0736n
 * path B, resonator merged with C_M
 xlrb b b1 ind_q14 l=0.5n
 * C_B = 1 / (omega_0 (X + omega_0 L_rb)) = 4.13 pF, 4 units
-xcb1 b1 out sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
-xcb2 b1 out sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
-xcb3 b1 out sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
-xcb4 b1 out sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
+* units 0.6 % over nominal, which balances the null floors of the low and high capacitance corners
+xcb1 b1 out sky130_fd_pr__cap_mim_m3_1 w=22.64 l=22.64
+xcb2 b1 out sky130_fd_pr__cap_mim_m3_1 w=22.64 l=22.64
+xcb3 b1 out sky130_fd_pr__cap_mim_m3_1 w=22.64 l=22.64
+xcb4 b1 out sky130_fd_pr__cap_mim_m3_1 w=22.64 l=22.64
 .ends babrix_net
