@@ -30,6 +30,9 @@ CORE_A, CORE_B = "v(xdut.out_a)", "v(xdut.out_b)"
 GATES_N = ("v(xdut.xcore.ng_a)", "v(xdut.xcore.ng_b)")
 GATES_P = ("v(xdut.xcore.pg_a)", "v(xdut.xcore.pg_b)")
 
+# the package benches save the rails behind the bond wires, where the devices sit
+DIE_VDDPA, DIE_VSS = "v(die_vddpa)", "v(die_vss)"
+
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -60,6 +63,12 @@ def read_plan(path=PLAN):
     if missing:
         raise RunError(f"{path}: no .param {', '.join(missing)}")
     return plan
+
+
+def run_plan(plan, environment):
+    """The plan as the run used it: signoff passes a parameter set with --at to the deck and as SIGNOFF_NAME to this script."""
+    changed = {name: spice_number(environment[f"SIGNOFF_{name.upper()}"]) for name in plan if f"SIGNOFF_{name.upper()}" in environment}
+    return {**plan, **changed}
 
 
 def bench_phis(bench, phi_c):
@@ -162,19 +171,26 @@ def power_added_efficiency(output, drive, supply):
     return (output - drive) / supply
 
 
+def output_rails(window):
+    """The output stage's vddpa and vss: the die's own where the bench saved them, else the bench's supply and ground."""
+    if DIE_VDDPA in window.waveforms.columns:
+        return window.samples(DIE_VDDPA), window.samples(DIE_VSS)
+    return window.samples(VDDPA), 0.0
+
+
 def peak_device_voltages(window):
-    vddpa = window.samples(VDDPA)
+    vddpa, vss = output_rails(window)
     drains = [window.samples(CORE_A), window.samples(CORE_B)]
-    drain_source = [np.abs(drain) for drain in drains] + [np.abs(drain - vddpa) for drain in drains]
-    gate_source = [np.abs(window.samples(gate)) for gate in GATES_N] + [np.abs(window.samples(gate) - vddpa) for gate in GATES_P]
+    drain_source = [np.abs(drain - vss) for drain in drains] + [np.abs(drain - vddpa) for drain in drains]
+    gate_source = [np.abs(window.samples(gate) - vss) for gate in GATES_N] + [np.abs(window.samples(gate) - vddpa) for gate in GATES_P]
     return max(map(np.max, drain_source)), max(map(np.max, gate_source))
 
 
 def rail_excursion(window):
-    """Largest swing of an output drain above vddpa or below vss (the bench's ground), never below 0."""
-    vddpa = window.samples(VDDPA)
+    """Largest swing of an output drain above vddpa or below vss, never below 0."""
+    vddpa, vss = output_rails(window)
     drains = [window.samples(CORE_A), window.samples(CORE_B)]
-    beyond = [max(np.max(drain - vddpa), np.max(-drain)) for drain in drains]
+    beyond = [max(np.max(drain - vddpa), np.max(vss - drain)) for drain in drains]
     return max(0.0, *beyond)
 
 
@@ -312,7 +328,7 @@ def main(argv=None):
         print("post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        values = figures(argv[0], Path(folder), read_plan())
+        values = figures(argv[0], Path(folder), run_plan(read_plan(), os.environ))
     except (RunError, spectrum.SpectrumError) as error:
         print(f"post {argv[0]}: {error}", file=sys.stderr)
         return 1

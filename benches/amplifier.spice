@@ -1,21 +1,10 @@
 * whole amplifier between 50 ohm sources and the 50 ohm antenna port, shared by the phi benches
-.param phi=90
-.param vin_peak=0.632
-.csparam tstep={1/(f0*points_per_cycle)}
-.csparam tstart={settle_cycles/f0}
-.csparam tstop={(settle_cycles+measure_cycles)/f0}
 
 * supplies
 vsup vdd 0 {vdd}
 vpa vddpa 0 {vddpa}
 
-* 0 dBm available at each input, in_a at +phi and in_b at -phi
-* each source starts at a rising zero crossing, because a step would charge the coupling capacitor
-vina src_a 0 sin(0 {vin_peak} {f0} {(1-phi/360)/f0} 0 0)
-rsrc_a src_a in_a 50
-vinb src_b 0 sin(0 {vin_peak} {f0} {phi/360/f0} 0 0)
-rsrc_b src_b in_b 50
+.include inputs.spice
 
 xdut in_a in_b out vdd vddpa 0 babrix
 rload out 0 50
-

@@ -60,6 +60,13 @@ def test_waveform_names():
     assert post.waveform_file(PHI_C - 20) == "phi_006.565.txt"
 
 
+def test_plan_takes_the_run_parameters(plan):
+    changed = post.run_plan(plan, {"SIGNOFF_SETTLE_CYCLES": "100.0", "SIGNOFF_VDD": "1.8", "SIGNOFF_DECOUPLING": "300p"})
+
+    assert changed["settle_cycles"] == 100
+    assert {name: value for name, value in changed.items() if name != "settle_cycles"} == {name: value for name, value in plan.items() if name != "settle_cycles"}
+
+
 def test_bench_phis():
     assert post.bench_phis("null", PHI_C) == [0.0, 90.0]
     assert post.bench_phis("sweep", PHI_C) == pytest.approx([PHI_C + offset for offset in range(-20, 21, 5)])
@@ -189,6 +196,38 @@ def test_rail_excursion_inside_the_rails_is_zero(tmp_path):
     window = post.spectrum.Window(post.spectrum.Waveforms(tmp_path, time, columns), 1e9, 1, 0, len(time))
 
     assert post.rail_excursion(window) == 0.0
+
+
+def die_window(tmp_path, drain_a, drain_b):
+    """A package run: the die's rails bounce by 0.3 V against the board's, in phase."""
+    time = np.linspace(0, 1e-9, 101)
+    bounce = 0.3 * np.sin(2 * np.pi * 1e9 * time)
+    columns = {
+        "v(vddpa)": np.full_like(time, 1.8),
+        "v(die_vddpa)": 1.8 + bounce,
+        "v(die_vss)": bounce,
+        "v(xdut.out_a)": drain_a(bounce),
+        "v(xdut.out_b)": drain_b(bounce),
+        "v(xdut.xcore.ng_a)": bounce,
+        "v(xdut.xcore.ng_b)": bounce,
+        "v(xdut.xcore.pg_a)": 1.8 + bounce,
+        "v(xdut.xcore.pg_b)": 1.8 + bounce,
+    }
+    return post.spectrum.Window(post.spectrum.Waveforms(tmp_path, time, columns), 1e9, 1, 0, len(time))
+
+
+def test_package_run_measures_from_the_die_rails(tmp_path):
+    window = die_window(tmp_path, lambda bounce: 1.8 + bounce, lambda bounce: bounce)
+
+    assert post.rail_excursion(window) == 0.0
+    assert post.peak_device_voltages(window) == pytest.approx((1.8, 0.0), abs=1e-12)
+
+
+def test_package_run_excursion_beyond_the_die_rails(tmp_path):
+    window = die_window(tmp_path, lambda bounce: 1.85 + bounce, lambda bounce: bounce - 0.12)
+
+    assert post.rail_excursion(window) == pytest.approx(0.12, abs=1e-12)
+    assert post.peak_device_voltages(window)[0] == pytest.approx(1.92, abs=1e-12)
 
 
 @pytest.mark.parametrize("bench", ["peak", "phic"])

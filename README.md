@@ -87,7 +87,8 @@ Run the tests:
 
     python3 -m pytest -q
 
-One bench at one corner, while designing, is `make sim BENCH=null CORNER=ss_hot`. The project needs
+One bench at one corner, while designing, is `make sim BENCH=null CORNER=ss_hot`. The study of the supply
+pins through a package model, which CI does not run, is `make package`. The project needs
 ngspice 45, the SKY130 kit under PDK_ROOT and the `signoff` command. `signoff` is the project's
 sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands on the pending list. `.ci/run` installs what the project uses, runs the
@@ -98,9 +99,10 @@ tests and then `signoff run` on every configuration in signoff/.
 | folder | contents |
 |---|---|
 | cells/ | one block a file: babrix_rx, babrix_taper, babrix_lag (with branch A's lag load), babrix_core, babrix_net, and the top babrix |
-| benches/ | ngspice testbenches, one per bench of signoff/babrix.toml; the whole-amplifier benches share amplifier.spice and its control scripts |
+| benches/ | ngspice testbenches, one per bench of signoff/babrix.toml and extra/package.toml; the whole-amplifier benches share inputs.spice and their control scripts, and take their supplies from amplifier.spice (ideal) or package.spice |
 | babrix/ | the spectrum measurement and the benches' post script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| extra/ | configurations run outside CI: the package study, which adds its two benches to signoff/babrix.toml |
 | tests/ | pytest cases, test inputs in tests/cases and the planted fault in tests/faults |
-| doc/ | the design review and one note per design failure or missed limit |
+| doc/ | the design review, one note per design failure or missed limit, and the records of studies run outside CI |
 | scripts/ | junction areas for fingered devices |
