@@ -58,8 +58,9 @@ BUS_PITCH = 700
 VDD_BUS = (4800, 6000)
 CHANNEL = 10800
 
-# top metals at the array's sides
-SPINE = 6000
+# straps at the array's sides: the output spines outermost on met5, the supply spines inside them on
+# met4, side by side so that no output metal lies over supply metal
+SPINE = 10000
 SPINE_GAP = 400
 FINGER_GAP = 1600
 
@@ -340,9 +341,9 @@ def build():
     top = drawing.layout.create_cell("babrix_core")
     box = lambda layer, *corners: drawing.box(top, layer, *corners)
 
-    # columns: spine, dummy, four units, dummy, spine; the bottom row is mirrored below the channel
+    # columns: spines, dummy, four units, dummy, spines; the bottom row is mirrored below the channel
     left_edge = 0
-    x = SPINE + SPINE_GAP
+    x = 2 * (SPINE + SPINE_GAP)
     columns = [("dummy", x)]
     x += dummy.width
     for _ in range(len(ARRAY[0])):
@@ -350,7 +351,7 @@ def build():
         x += unit.width
     columns.append(("dummy", x))
     x += dummy.width
-    right_edge = x + SPINE_GAP + SPINE
+    right_edge = x + 2 * (SPINE_GAP + SPINE)
     height = ROWS["mp3"] + FINGER + 2000
     bottom, top_y = -CHANNEL - height, height
 
@@ -391,15 +392,17 @@ def build():
 
     # supplies on met4: vddpa from the left spine over the pmos rows, vss from the right over the nmos rows
     first_x, last_x = columns[0][1], columns[-1][1] + dummy.width
-    box("met4", left_edge, bottom, left_edge + SPINE, top_y)
-    box("met4", right_edge - SPINE, bottom, right_edge, top_y)
+    vddpa_spine = (left_edge + SPINE + SPINE_GAP, left_edge + 2 * SPINE + SPINE_GAP)
+    vss_spine = (right_edge - 2 * SPINE - SPINE_GAP, right_edge - SPINE - SPINE_GAP)
+    box("met4", vddpa_spine[0], bottom, vddpa_spine[1], top_y)
+    box("met4", vss_spine[0], bottom, vss_spine[1], top_y)
     for row in OUT_ROWS:
         for sign, offset in ((1, 0), (-1, -CHANNEL)):
             y0, y1 = sorted((offset + sign * (ROWS[row] + SUPPLY_BAR[0]), offset + sign * (ROWS[row] + SUPPLY_BAR[1])))
             if row.startswith("mp"):
-                box("met4", left_edge + SPINE, y0, first_x, y1)
+                box("met4", vddpa_spine[1], y0, first_x, y1)
             else:
-                box("met4", last_x, y0, right_edge - SPINE, y1)
+                box("met4", last_x, y0, vss_spine[0], y1)
 
     # outputs on met5: out_a from the left, out_b from the right, one finger over each out row
     box("met5", left_edge, bottom, left_edge + SPINE, top_y)
@@ -425,8 +428,8 @@ def build():
     # ports, and the gate nets that the benches probe
     drawing.label(top, "met5", "out_a", left_edge, -CHANNEL // 2 - 1000, left_edge + SPINE, -CHANNEL // 2 + 1000)
     drawing.label(top, "met5", "out_b", right_edge - SPINE, -CHANNEL // 2 - 1000, right_edge, -CHANNEL // 2 + 1000)
-    drawing.label(top, "met4", "vddpa", left_edge, top_y - 2000, left_edge + SPINE, top_y)
-    drawing.label(top, "met4", "vss", right_edge - SPINE, top_y - 2000, right_edge, top_y)
+    drawing.label(top, "met4", "vddpa", vddpa_spine[0], -CHANNEL // 2 - 1000, vddpa_spine[1], -CHANNEL // 2 + 1000)
+    drawing.label(top, "met4", "vss", vss_spine[0], -CHANNEL // 2 - 1000, vss_spine[1], -CHANNEL // 2 + 1000)
     drawing.label(top, "met2", "vdd", 0, -VDD_BUS[1], 1000, -VDD_BUS[0])
     for name in SIGNALS:
         y0, y1 = bus_y(name, 0)
