@@ -35,6 +35,20 @@ extract: layout
 signoff: setup extract
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || status=1; done; exit $$status
 
+# the RC extraction of the core, its strap resistance, and the peak, null and phic benches on it, outside CI
+# Magic's per-finger RC netlist makes each whole-amplifier run take tens of minutes on one core.
+rc: layout
+	signoff extract extra/core_rc.toml babrix_core
+	mkdir -p build/rc
+	cp build/extracted/babrix_core.spice build/rc/babrix_core.spice
+	$(MAKE) extract
+	python3 scripts/strap_resistance.py build/rc/babrix_core.spice | tee build/rc/straps.txt
+	signoff sim signoff/babrix.toml peak null phic --corner tt --samples 0 -j 3 -D core_netlist=build/rc/babrix_core.spice --out build/rc/sim | tee build/rc/sim.txt
+
+# the layout picture of the README
+picture: layout
+	python3 scripts/layout_picture.py build/gds/babrix_core.gds doc/layout.png
+
 # each block's shortest bench at the range crossings of extra/crossings.toml, outside CI
 crossings:
 	python3 scripts/crossings.py extra/crossings.toml -j $(JOBS)

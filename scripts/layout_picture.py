@@ -35,8 +35,10 @@ def main(argv=None):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
+    box = view.cellview(0).cell.dbbox()
+    height = round(args.pixels * box.height() / box.width())
     args.png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(args.png), args.pixels, args.pixels)
+    view.save_image(str(args.png), args.pixels, height)
     return 0
 
 

@@ -83,9 +83,9 @@ def strap_resistance(resistors, port, nodes):
     size = len(index)
     rows, columns, values = [], [], []
     for a, b, resistance in resistors:
-        if base(a) != port:
+        if port not in (base(a), base(b)):
             continue
-        if base(b) != port:
+        if base(a) != base(b):
             raise NetlistError(f"resistor between {a} and {b} joins two nets")
         conductance = 1.0 / resistance
         for here, there in ((a, b), (b, a)):
