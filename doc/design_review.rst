@@ -3,7 +3,8 @@ Design review
 
 The plan of Babrix was reviewed before any circuit was drawn, by reading and arithmetic, against
 ordinary operation, limits and mode changes, and the budgets. A second reading of the plan and the
-specification added one case. The table keeps each finding with the test or run of this project that
+specification added one case, and a reading of the first transistor design (its netlists and
+waveforms, and runs at crossings and input levels beyond the four corners) added findings 16 to 18. The table keeps each finding with the test or run of this project that
 covers it. Rows marked "not built" wait for the part that carries them, and each such part stands on
 the pending list (signoff/pending).
 
@@ -37,9 +38,12 @@ the pending list (signoff/pending).
      - A C-only extraction leaves out the strap resistance, which the null and power feel.
      - Each 0.1 ohm per branch costs 0.37 dB of null in the first plan.
      - serious
-     - Not built. The strap budget is 0.1 ohm per branch, and one RC extraction will be run with the
-       layout.
-     - pending (rc_extraction)
+     - The lag makes the null insensitive to strap resistance that both branches share. The drawn
+       straps measure 0.9 to 1.2 ohm per switch in the RC extraction, well over the 0.1 ohm budget,
+       and the RC run records what they cost (output power and efficiency at peak and phi_c, and the
+       null at tt).
+     - RC extraction run outside CI (``make rc``), note RC extraction of the core; pending
+       (strap_resistance)
    * - 4
      - Two MIMs in series in path B leave a node with no DC path.
      - The operating point is singular, so every whole-amplifier bench is void.
@@ -65,15 +69,19 @@ the pending list (signoff/pending).
      - Magic's per-finger netlist breaks the CPU budget.
      - About 3,700 fingers make a whole-amplifier run 50 to 100 times slower.
      - serious
-     - Not built. The schematic core keeps one multi-finger device per function and branch, and the
-       drawn core will be signed off on a C-only extraction with merged fingers.
-     - pending (extraction_script); CPU time note in doc/notes
+     - The drawn core is signed off on the project's C-only extraction with parallel fingers merged
+       (babrix/extraction.py, 1,816 fingers into 12 devices). A whole-amplifier run takes about 5 s
+       with it, and tens of minutes with Magic's RC netlist of one device per finger.
+     - test_extraction (merge widths, unlike devices apart, capacitors kept, garbled input);
+       CPU time note
    * - 8
      - Kind models runs no DRC or LVS on the drawn core.
      - A wrong layout could be simulated unnoticed.
      - serious
-     - Not built. signoff/babrix_core.toml of kind analog comes with the layout.
-     - pending (babrix_core_layout, fault_layout)
+     - signoff/babrix_core.toml, of kind analog, runs the kit's KLayout deck and Magic's full rules,
+       netgen LVS, extraction and the core_ron row on the drawn core alone.
+     - ``signoff run signoff/babrix_core.toml`` in CI; planted fault mp_row_unstrapped, caught by
+       LVS
    * - 9
      - The slow corner was paired only with high capacitance, which raises output power.
      - At ss, 1.62 V, 85 C the first plan gave 15.7 dBm and 37 % at phi_c with low capacitance.
@@ -114,9 +122,12 @@ the pending list (signoff/pending).
      - Each 0.3 pF on out_a or out_b costs about 2 points, and 0.5 pF per branch reaches 35 % at
        ff_cold.
      - serious
-     - The schematic core carries 0.3 pF wire-load estimates on out_a and out_b. The check against the
-       drawn core's wiring waits for the layout.
-     - row de_phic (38.7 % at ff_cold on the schematic); pending (core_wiring)
+     - The drawn core adds about 0.78 pF on each output net, 2.6 times the budget, most of it coupling
+       between the fingers' source and drain strips. The output switches were cut to 0.7 of their
+       size and the nmos turn-on delayed, which keeps drain efficiency at phi_c above 36 % at every
+       corner with the extracted core.
+     - row de_phic on the extracted core; wiring figures from ``make extract`` in the note The drawn
+       core; pending (output_wiring)
    * - 15
      - Once the null row is accepted as unmet, nothing guards the null, even at typical.
      - The null row covers every corner, so it can't be met and gates nothing. Losing branch A's lag
@@ -128,3 +139,31 @@ the pending list (signoff/pending).
        null_typ fails.
      - rows null_typ, null_mismatch, null_floor_ss_hot, null_floor_ss_cold, null_floor_ff_cold;
        planted fault cb_unit_missing
+   * - 16
+     - The output drains swing beyond the rails during the dead time.
+     - The peak bench printed 2.06 V drain-source at ff_cold, and about 2.2 V at ss, 1.98 V, -40 C,
+       where hot-carrier stress is worst; the kit documents its models to 1.95 V.
+     - serious
+     - The peak and phic benches print the excursion beyond vddpa and vss, and project rows bound it
+       at 0.1 V at every corner. An earlier pmos turn-on cut it from 0.16 to 0.08 V at peak and from
+       0.19 to 0.11 V at phi_c. The phi_c row stays unmet at ss_cold, because a shorter dead time
+       there costs the efficiency row at phi_c.
+     - rows excursion_peak (met) and excursion_phic (pending, four attempts recorded); note Drain
+       excursion beyond the rails
+   * - 17
+     - Branch B's harmonics reach the antenna port.
+     - The third harmonic is about -16 dBc at peak and -8 dBc at phi_c at tt, and no figure reported
+       it.
+     - serious
+     - The peak and phic benches print H2, H3 and H5 at the load in dBc, for the datasheet. They gate
+       nothing, since the external filter that a radio needs is the integrator's.
+     - peak and phic benches (h2_dbc, h3_dbc, h5_dbc); test_post (tones of known level)
+   * - 18
+     - The benches assume ideal supplies, and the IP has no on-chip decoupling.
+     - With 1 nH in each supply feed and no decoupling, the typical null falls to about 21 dB, output
+       power by 0.5 dB, and the device voltages exceed 2.3 V.
+     - serious
+     - One study outside CI with 1 nH and 0.1 ohm in each of vdd, vddpa and vss finds the decoupling
+       that keeps the rows: 300 pF on each supply pair with little series resistance and inductance,
+       and a low-inductance ground. The datasheet, still pending, will state it.
+     - package study (``make package``), note Supply pins through a package

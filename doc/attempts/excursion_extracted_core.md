@@ -24,8 +24,9 @@ Peak and phic benches at tt, ss_hot, ss_cold, ff_cold and the crossing of fast d
 
 The peak row is met with margin in every copy. At phi_c and ss_cold the excursion falls with a stronger
 xpgn by 2 to 7 mV for each point of efficiency given up, and it would reach 0.1 V only near the 35 % limit
-of de_phic at the crossing. The design took 200 um, which keeps 2.3 points of efficiency margin, and
-excursion_phic stays unmet at 0.106 V.
+of de_phic at the crossing. The design took 200 um, which kept 2.3 points of efficiency margin. Branch A's lag and C_B were set
+again after this search, and with them the design gives 0.113 V at ss_cold and 36.5 % at
+ff_hot_162_lowrc (Corner crossings), so excursion_phic stays unmet.
 
 ## Run
 

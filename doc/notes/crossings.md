@@ -22,98 +22,78 @@ and a missed row alone does not fail it.
 
 ## Results
 
-Every figure is from the schematic (transistors with junction areas and estimated wire loads on the
-core). No layout exists yet. The run was `make crossings` on commit 362b977 on 2026-12-21, which
-took 3 min 43 s of wall time and 6 min 33 s of CPU time at two workers. A figure outside a row that
-applies at its corner is marked "missed".
+Every figure comes from the extracted core (the merged-finger C-only extraction of the drawn
+babrix_core) with the other blocks as schematics. The run was `make crossings` on commit 9b36a6a on
+2026-12-21, at two workers. A figure outside a row that applies at its corner is marked "missed".
 
 | figure | row | tt | ss_hot | ss_cold | ff_cold | ss_cold_198 | ff_hot_162_lowrc | ff_hot_162_highrc | ss_lowrc | ff_highrc |
 |---|---|---|---|---|---|---|---|---|---|---|
-| receiver phase margin (deg) | rx_stability, at least 60 | 93.29 | 91.13 | 92.91 | 95.58 | 91.39 | 94.92 | 95.32 | 93.01 | 95.92 |
-| receiver bias start-up (ns) | rx_startup, at most 200 | 12.34 | 12.37 | 45.84 | 11.25 | 13.50 | 11.40 | 14.22 | 34.92 | 13.73 |
-| output power at 90 deg (dBm) | pout_90, at least 15 | 17.88 | 16.29 | 17.23 | 18.25 | 19.12 | 16.33 | 17.24 | 16.34 | 19.20 |
-| drain efficiency at 90 deg (%) | de_90, at least 45 | 69.54 | 66.82 | 73.42 | 67.34 | 71.63 | 65.42 | 68.85 | 68.94 | 70.36 |
-| PAE at 90 deg (%) | pae_peak, stretch, at least 35 | 41.93 | 38.59 | 45.79 | 39.21 | 44.81 | 37.49 | 42.16 | 40.56 | 43.96 |
-| total supply power at 90 deg (mW) | ptot_peak, at most 250 at tt | 146.42 | 110.18 | 115.38 | 170.21 | 182.09 | 114.52 | 125.66 | 105.97 | 188.99 |
-| drain excursion at 90 deg (V) | | 0.074 | 0.087 | 0.098 | 0.082 | 0.066 | 0.072 | 0.047 | 0.208 | 0.062 |
-| h2 at 90 deg (dBc) | | -49.40 | -48.65 | -30.91 | -50.66 | -34.76 | -34.34 | -35.64 | -30.82 | -54.05 |
-| h3 at 90 deg (dBc) | | -15.83 | -15.06 | -16.46 | -15.09 | -16.43 | -15.21 | -16.47 | -15.05 | -16.42 |
-| h5 at 90 deg (dBc) | | -21.59 | -20.97 | -22.44 | -20.94 | -22.18 | -21.34 | -22.40 | -20.99 | -22.08 |
-| largest drain-source voltage (V) | | 1.87 | 1.71 | 1.72 | 2.06 | 2.05 | 1.69 | 1.67 | 1.83 | 2.04 |
-| largest gate-source voltage (V) | | 1.85 | 1.66 | 1.67 | 2.02 | 2.03 | 1.66 | 1.66 | 1.67 | 2.02 |
-| drain efficiency at phi_c (%) | de_phic, at least 35 | 40.62 | 36.38 | 44.34 | 37.97 | 44.63 | 35.14 | 40.28 | 39.37 | 43.45 |
-| output power at phi_c (dBm) | | 10.57 | 8.73 | 9.62 | 11.33 | 11.94 | 9.09 | 10.01 | 8.74 | 12.29 |
-| drain excursion at phi_c (V) | | 0.065 | 0.062 | 0.142 | 0.065 | 0.072 | 0.054 | 0.058 | 0.127 | 0.069 |
-| h2 at phi_c (dBc) | | -47.18 | -42.09 | -22.73 | -44.56 | -27.42 | -24.05 | -26.11 | -21.91 | -47.53 |
-| h3 at phi_c (dBc) | | -8.57 | -7.61 | -8.81 | -8.23 | -9.28 | -8.02 | -9.25 | -7.60 | -9.53 |
-| h5 at phi_c (dBc) | | -14.31 | -13.52 | -14.73 | -13.98 | -15.00 | -14.08 | -15.15 | -13.60 | -15.11 |
-| null, 90 deg over 0 deg (dB) | null, at least 25 | 55.58 | 23.12 missed | 23.00 missed | 23.09 missed | 23.32 missed | 23.13 missed | 23.32 missed | 23.38 missed | 23.25 missed |
-| A to B skew at phi = 0 (ps) | | 14.65 | 17.39 | 13.52 | 12.28 | 14.04 | 15.30 | 13.58 | 15.53 | 11.31 |
-| power at 45 deg over 90 deg (dB) | am_mid, -4 to -2 | -3.22 | -3.42 | -3.53 | -3.01 | -3.18 | -3.21 | -3.22 | -3.49 | -3.01 |
+| receiver phase margin (deg) | rx_stability (at least 60) | 93.29 | 91.13 | 92.91 | 95.58 | 91.39 | 94.92 | 95.32 | 93.01 | 95.92 |
+| receiver bias start-up (ns) | rx_startup (at most 200) | 12.34 | 12.37 | 45.84 | 11.25 | 13.50 | 11.40 | 14.22 | 34.92 | 13.73 |
+| output power at 90 deg (dBm) | pout_90 (at least 15) | 17.71 | 16.06 | 16.86 | 18.16 | 18.91 | 16.19 | 17.04 | 16.01 | 19.06 |
+| drain efficiency at 90 deg (%) | de_90 (at least 45) | 68.93 | 65.91 | 71.42 | 67.48 | 70.75 | 65.40 | 68.43 | 66.99 | 70.22 |
+| PAE at 90 deg (%), stretch | pae_peak (at least 35) | 44.10 | 40.40 | 46.55 | 41.95 | 46.71 | 39.97 | 44.28 | 41.57 | 46.43 |
+| total supply power at 90 deg (mW) |  | 133.78 | 99.84 | 104.08 | 155.85 | 166.63 | 104.03 | 114.12 | 96.01 | 173.46 |
+| drain excursion at 90 deg (V) | excursion_peak (at most 0.1) | 0.065 | 0.080 | 0.020 | 0.079 | 0.050 | 0.069 | 0.030 | 0.157 missed | 0.051 |
+| H2 at 90 deg (dBc) |  | -28.61 | -25.19 | -21.34 | -32.46 | -25.66 | -36.87 | -37.69 | -20.43 | -33.02 |
+| H3 at 90 deg (dBc) |  | -16.04 | -15.58 | -17.86 | -15.21 | -16.82 | -15.18 | -16.39 | -16.55 | -16.47 |
+| H5 at 90 deg (dBc) |  | -22.32 | -22.56 | -27.09 | -21.27 | -23.52 | -21.31 | -22.35 | -25.80 | -22.32 |
+| largest drain-source voltage (V) |  | 1.86 | 1.70 | 1.64 | 2.06 | 2.03 | 1.69 | 1.65 | 1.78 | 2.03 |
+| largest gate-source voltage (V) |  | 1.84 | 1.66 | 1.67 | 2.02 | 2.03 | 1.66 | 1.65 | 1.66 | 2.02 |
+| drain efficiency at phi_c (%) | de_phic (at least 35) | 41.18 | 36.61 | 42.93 | 39.24 | 44.73 | 36.52 | 41.50 | 38.37 | 44.62 |
+| output power at phi_c (dBm) |  | 10.26 | 8.30 | 9.05 | 11.14 | 11.61 | 8.82 | 9.71 | 8.20 | 12.08 |
+| drain excursion at phi_c (V) | excursion_phic (at most 0.1) | 0.055 | 0.061 | 0.113 missed | 0.056 | 0.063 | 0.048 | 0.051 | 0.119 missed | 0.060 |
+| H2 at phi_c (dBc) |  | -21.75 | -17.95 | -13.57 | -25.90 | -18.56 | -33.22 | -32.53 | -12.65 | -27.02 |
+| H3 at phi_c (dBc) |  | -8.56 | -7.71 | -9.46 | -8.20 | -9.42 | -7.82 | -9.02 | -8.30 | -9.47 |
+| H5 at phi_c (dBc) |  | -14.66 | -14.32 | -17.47 | -14.10 | -15.87 | -13.83 | -14.92 | -16.32 | -15.21 |
+| null, 90 deg over 0 deg (dB) | null (at least 25) | 46.98 | 23.35 missed | 22.70 missed | 23.50 missed | 23.01 missed | 23.49 missed | 22.96 missed | 23.60 missed | 22.89 missed |
+| A to B skew at phi = 0 (ps) |  | 14.99 | 17.14 | 11.28 | 13.18 | 14.30 | 15.68 | 13.53 | 13.99 | 11.86 |
+| power at 45 deg over 90 deg (dB) | am_mid (at least -4 and at most -2) | -3.31 | -3.54 | -3.69 | -3.07 | -3.26 | -3.29 | -3.29 | -3.63 | -3.06 |
 
 Every bench ran at every crossing, and no operating point needed ngspice's transient fallback. The
 rows rx_stability, rx_startup, pout_90, de_90, de_phic and am_mid hold at every crossing, as does the
 stretch row pae_peak. The total supply power row applies at tt only and is printed for reference.
-The null row is missed at every crossing.
-
-The run also shows ss_hot, a sign-off corner, at 23.12 dB against its regression floor
-null_floor_ss_hot of 23.2 dB. That floor was taken from the 23.23 dB of commit 6cfb7cd, before the
-core was rewritten as unit slices with resized drivers (commit 9f39a82). `signoff sim
-signoff/babrix.toml null --corner ss_hot --samples 0` gives the same 23.12 dB, so that row is missed
-at this commit.
+The null row, recorded as out of reach, is missed at every crossing, and the drain excursion rows
+are missed at ss_lowrc (both) and at ss_cold (phi_c). Both cases are listed on the pending list.
 
 ## Null at the crossings
 
-The null lies between 23.13 and 23.38 dB at the five crossings, a spread of 0.26 dB over process,
-supply and temperature, and above the lowest sign-off figure (23.00 dB at ss_cold). Every crossing
-has its capacitors at one extreme, because the kit moves R and C together and no crossing is taken
-at nominal passives. As the note Null at the capacitance corners shows, the MIM capacitors
-C_B and C_ra move by about 11 % against fixed inductors there, and the detuning term that this adds
-is in quadrature with the loss term that the lag cancels, which bounds the null below 24.9 dB at
-either extreme whatever the devices do. The device-dependent part is held, with the A to B skew
-between 11.3 and 15.5 ps. No crossing shows a new mechanism, so the case is listed here under the
-pending null row and not kept as a row of its own.
+The null lies between 22.89 and 23.60 dB at the five crossings, within the spread of the sign-off
+corners (22.70 to 23.50 dB). Every crossing has its capacitors at one extreme, because the kit moves
+R and C together and no crossing is taken at nominal passives. As the note Null at the capacitance
+corners shows, the MIM capacitors C_B and C_ra move by about 11 % against fixed inductors there, and
+the detuning term that this adds is in quadrature with the loss term that the lag cancels, which
+bounds the null below 24.9 dB at either extreme whatever the devices do. The device-dependent part
+is held, with the A to B skew between 11.3 and 17.1 ps. No crossing shows a new mechanism, so the
+case is listed under the pending null row and not kept as a row of its own.
 
 ## Drain excursion
 
-The excursion is not yet bounded by a row. Against the 0.1 V that a project row will set, ss_lowrc
-would miss at 90 deg (0.208 V) and at phi_c (0.127 V), and ss_cold would miss at phi_c (0.142 V) and
-hold at 90 deg by 1.5 mV. Every other corner stays at or below 0.087 V.
+The excursion at 90 deg reaches 0.157 V at ss_lowrc, the only corner above the 0.1 V of
+excursion_peak, and the excursion at phi_c reaches 0.119 V there and 0.113 V at ss_cold. Both are
+slow devices at -40 C and 1.62 V, where the thresholds are highest against the supply and the dead
+time of the split driver is longest. At 90 deg branch B's load is capacitive, and low capacitance
+makes it more so, so its current leads further and pulls its drain below ground on the rising edge
+before the output pmos turns on. The same corner at 1.98 V (ss_cold_198) gives 0.050 V and 0.063 V.
+Mending it needs a shorter dead time, which costs the efficiency at phi_c (the note Drain excursion
+beyond the rails and its attempt records), so the ss_lowrc case is listed with the pending excursion
+row rather than kept as a row of its own.
 
-Both are slow devices at -40 C and 1.62 V, and the excursion occurs during the dead time. On the
-rising drain edge the output nmos is turned off by its strong gate pull-down, while the output pmos
-waits for its gate to be pulled down by the weak xpgn devices (200 um a branch). Where the load
-current flows out of the drain at that instant, it pulls the drain below ground until the output
-nmos drain junction conducts. The falling edge mirrors it above vddpa. At 90 deg the deepest
-excursion is branch B (the C_B path) at ss_lowrc, 0.208 V below ground about 11 ps after its nmos
-gate falls through mid-supply. Low capacitance makes that path more capacitive, so its current
-leads further (ss_cold, with high capacitance, gives 0.098 V on the same edge). At phi_c it is
-branch A below ground on the same edge, 0.142 V at ss_cold and 0.127 V at ss_lowrc. The dead time
-is longest where the thresholds are highest against the supply, and the junction voltage is largest
-at -40 C, so the same corner at 1.98 V (ss_cold_198) gives only 0.066 V and 0.072 V. A stronger
-xpgn and xngp shortens this dead time, but at the cost of shoot-through at the fast corners, where
-the efficiency margin at phi_c is already the smallest.
+## Efficiency at phi_c
 
-## Efficiency at phi_c at fast, hot and low supply
-
-The efficiency at phi_c holds at every crossing, with its smallest margin at ff_hot_162_lowrc
-(35.14 % against 35 %, 0.14 points, worse than every sign-off corner). The same fast, hot, low-supply
-corner with high passives gives 40.28 %. Both dissipate 13.0 mW in the output stage at phi_c (vddpa
-power less the load power at every harmonic), while the fundamental falls from 10.0 to 8.1 mW with
-the capacitors at their low corner. Against ss_hot, which has the same supply, temperature and
-passives, the fast devices dissipate 1.8 mW more at phi_c and 1.6 mW more at 90 deg. Their lower
-on-resistance lowers conduction loss, so the added loss is charge lost per edge (drain charge or
-shoot-through, which these runs do not separate). At this corner the 0.14 points correspond to
-0.09 mW of vddpa power. Output power at 90 deg at the same corner is 16.33 dBm, 1.33 dB above its row.
+The efficiency at phi_c holds at every crossing, with its smallest margin at ff_hot_162_lowrc (36.52 %
+against 35 %), next to ss_hot (36.61 %). The fast corner dissipates more per edge (shoot-through and
+drain charge) and the low capacitance corner lowers the fundamental at phi_c. The later nmos turn-on
+of the drawn core's split driver raised this margin from 0.14 to 1.52 points.
 
 ## Device voltages
 
-At both 1.98 V crossings the output devices see up to 2.05 V (ss_cold_198) and 2.04 V (ff_highrc)
-drain to source, and up to 2.03 V gate to source, above the 1.95 V to which the kit documents its models.
-This is the same as at the sign-off corner ff_cold (2.06 V).
+At both 1.98 V crossings the output devices see up to 2.03 V drain to source (ss_cold_198 and
+ff_highrc) and up to 2.03 V gate to source, above the 1.95 V to which the kit documents its models,
+as at the sign-off corner ff_cold (2.06 V).
 
 ## Not run
 
-The crossings were run once, on the schematic, without mismatch samples. The law and sweep benches
-were not run at the crossings. Typical devices at the supply ends and either process at 85 C and
-1.98 V were not run. There is no layout or model yet to run them on.
+The crossings were run without mismatch samples. The law and sweep benches were not run at the
+crossings, nor were typical devices at the supply ends or either process at 85 C and 1.98 V. The
+model does not exist yet.
