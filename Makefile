@@ -42,7 +42,8 @@ rc: layout
 	mkdir -p build/rc
 	cp build/extracted/babrix_core.spice build/rc/babrix_core.spice
 	$(MAKE) extract
-	python3 scripts/strap_resistance.py build/rc/babrix_core.spice | tee build/rc/straps.txt
+	python3 scripts/strap_resistance.py build/rc/babrix_core.spice --lump build/merged/babrix_core.spice build/rc/lumped.spice | tee build/rc/straps.txt
+	signoff sim signoff/babrix.toml peak phic null --corner tt,ss_hot,ff_cold --samples 0 -j $(JOBS) -D core_netlist=build/rc/lumped.spice --out build/rc/lumped | tee build/rc/lumped.txt
 	signoff sim signoff/babrix.toml peak null phic --corner tt --samples 0 -j 3 -D core_netlist=build/rc/babrix_core.spice --out build/rc/sim | tee build/rc/sim.txt
 
 # the layout picture of the README

@@ -107,9 +107,33 @@ def strap_resistance(resistors, port, nodes):
     return float(np.mean([voltage[index[node]] if node in index else 0.0 for node in nodes]))
 
 
+def lumped(merged, results):
+    """The merged C-only netlist with each switch's strap resistances in series with its ends."""
+    lines, straps = [], []
+    for line in merged.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("xm"):
+            for switch, (gate, model, nets) in SWITCHES.items():
+                if fields[2] == gate and fields[5].endswith(model):
+                    inner = {net: f"{switch}_{end}" for net, end in zip(nets, ("output", "supply"))}
+                    fields[1], fields[3] = inner.get(fields[1], fields[1]), inner.get(fields[3], fields[3])
+                    if switch not in (name for name, _ in straps):
+                        straps.append((switch, [f"rstrap_{switch}_{end} {net} {switch}_{end} {value:.4g}"
+                                                for net, end, value in zip(nets, ("output", "supply"), results[switch])]))
+            line = " ".join(fields)
+        if fields and fields[0].lower() == ".ends":
+            if len(straps) != len(SWITCHES):
+                raise NetlistError("the merged netlist lacks some output switch")
+            lines += [strap for _, pair in straps for strap in pair]
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Strap resistance of each output switch, from an RC extraction.")
     parser.add_argument("netlist", type=Path)
+    parser.add_argument("--lump", nargs=2, type=Path, metavar=("MERGED", "OUTPUT"),
+                        help="also write the merged C-only netlist with these resistances in series")
     args = parser.parse_args(argv)
     try:
         resistors, devices = read(args.netlist.read_text())
@@ -117,12 +141,16 @@ def main(argv=None):
         for switch, (gate, model, nets) in SWITCHES.items():
             parts = [strap_resistance(resistors, net, terminals(devices, gate, model, net)) for net in nets]
             results[switch] = parts
+        if args.lump:
+            text = lumped(args.lump[0].read_text(), results)
     except OSError as error:
-        print(f"strap_resistance: {args.netlist}: can't read ({error.strerror})", file=sys.stderr)
+        print(f"strap_resistance: {error.filename}: can't read ({error.strerror})", file=sys.stderr)
         return 1
     except NetlistError as error:
         print(f"strap_resistance: {args.netlist}: {error}", file=sys.stderr)
         return 1
+    if args.lump:
+        args.lump[1].write_text(text)
     for switch, (output, supply) in results.items():
         print(f"{switch}_output_ohm = {output:.4g}")
         print(f"{switch}_supply_ohm = {supply:.4g}")

@@ -111,3 +111,34 @@ def test_resistor_across_two_nets_fails():
 
     with pytest.raises(strap.NetlistError, match="joins two nets"):
         strap.strap_resistance(resistors, "out_a", ["out_a__1"])
+
+
+def test_lumped_netlist_puts_each_switch_behind_its_straps():
+    merged = "\n".join([
+        ".subckt babrix_core in_a in_b out_a out_b vdd vddpa vss",
+        f"xm0_0 out_a pg_a vddpa vddpa {PFET} w=800 l=0.15 nf=160 ad=1 as=1 pd=1 ps=1",
+        f"xm1_0 out_a ng_a vss vss {NFET} w=880 l=0.15 nf=176 ad=1 as=1 pd=1 ps=1",
+        f"xm2_0 out_b pg_b vddpa vddpa {PFET} w=800 l=0.15 nf=160 ad=1 as=1 pd=1 ps=1",
+        f"xm3_0 vss ng_b out_b vss {NFET} w=880 l=0.15 nf=176 ad=1 as=1 pd=1 ps=1",
+        f"xm4_0 pg_a in_a vdd vdd {PFET} w=400 l=0.15 nf=80 ad=1 as=1 pd=1 ps=1",
+        "Cw0 out_a vss 1e-13",
+        ".ends babrix_core",
+    ])
+    results = {"pull_up_a": (0.5, 0.4), "pull_down_a": (0.6, 0.7), "pull_up_b": (0.55, 0.4), "pull_down_b": (0.65, 0.7)}
+
+    text = strap.lumped(merged, results)
+
+    assert "xm0_0 pull_up_a_output pg_a pull_up_a_supply vddpa" in text
+    assert "xm3_0 pull_down_b_supply ng_b pull_down_b_output vss" in text
+    assert "xm4_0 pg_a in_a vdd vdd" in text
+    assert "rstrap_pull_down_b_supply vss pull_down_b_supply 0.7" in text
+    assert "rstrap_pull_up_a_output out_a pull_up_a_output 0.5" in text
+    assert "Cw0 out_a vss 1e-13" in text
+    assert text.index("rstrap_") < text.index(".ends")
+
+
+def test_lumped_netlist_without_a_switch_fails():
+    merged = f".subckt babrix_core out_a vddpa\nxm0_0 out_a pg_a vddpa vddpa {PFET} w=800 l=0.15\n.ends babrix_core\n"
+
+    with pytest.raises(strap.NetlistError, match="lacks some output switch"):
+        strap.lumped(merged, {name: (0.1, 0.1) for name in strap.SWITCHES})

@@ -26,3 +26,8 @@ With these branch A's drive lags by 25.7 ps at tt. Without the lag load A leads 
 outputs and the null is 21.9 dB, and with it the null is 45.2 dB at a skew of 12.6 ps, efficiency at phi_c is 41.2 % and
 p45_rel_db is -3.24 dB (signoff sim null, phic and am at tt). The worst p45_rel_db over the corners is
 -3.58 dB (ss_cold), and the worst efficiency at phi_c is 37.0 % (ss_hot).
+
+The drawn core changed the split driver (xngp turns the output nmos on later) and loads the outputs
+with its wiring, so the lag was set again on the extracted core: the lag load is now 140 um and 345 um
+of gate, and branch A lags by 15.0 ps at the core outputs at tt with a null of 47.0 dB (the note Null
+at the capacitance corners).

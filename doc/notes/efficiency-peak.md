@@ -14,18 +14,9 @@ A's lag also shifts the curve, since the branches sit at phi minus half the lag.
 
 ## Attempts
 
-Each attempt was run on a patched copy of the project with the sweep bench at tt on 2026-12-21.
-Efficiency in % at each phi of the sweep:
-
-| design | phi_c - 20 | - 10 | phi_c | + 10 | + 20 | de_peak_offset_deg |
-|---|---|---|---|---|---|---|
-| present design | 4.2 | 21.9 | 41.2 | 54.7 | 62.7 | 20 |
-| 1. least drain capacitance: output stage and pmos-gate driver at 0.6 times | 5.4 | 24.9 | 44.3 | 57.1 | 64.3 | 20 |
-| 2. R_OUT = 25 ohm (X = 50 ohm, L_M = 8.84 nH, C_B = 3.35 pF, phi_c = 45 deg, sweep 25 to 65 deg) | 29.4 | 43.6 | 53.6 | 59.9 | 63.5 | 20 |
-| 3. longer dead time (weak driver devices 60 and 80 um), so the load current swings the drains | 11.4 | 31.1 | 50.1 | 62.6 | 69.7 | 20 |
-
-None moves the maximum off the edge. Attempt 3 raises the efficiency at phi_c by 9 points but makes
-branch A lead further at phi = 0 (with the same lag the null at tt fell to 20.5 dB, with A leading by
-16.3 ps, so the lag would have to grow and cost the efficiency back), and attempt 2
-moves phi_c to 45 degrees, where the law and power rows change. The row stays on the pending list as
-unmet, and is a candidate for the out-of-reach record.
+Each attempt is recorded on its own under doc/attempts (Efficiency peak: least drain capacitance;
+Efficiency peak: R_OUT = 25 ohm; Efficiency peak: longer dead time), with what was changed, the
+figures and the run. None moves the maximum off the window edge, and the row is recorded as out of
+reach in the locked limits. The drawn core, with its smaller output switches and later nmos turn-on,
+still puts the maximum on the window edge (20 deg, `signoff run signoff/babrix.toml` on commit
+1d174e2).

@@ -24,18 +24,24 @@ bound is 24.9 dB.
 
 ## Attempts
 
-Each attempt was run on a patched copy of the project, with the null bench at one corner at a time.
+Each attempt is recorded on its own under doc/attempts (Null: C_B centred between the capacitance
+corners; Null: branch A's lag at ss_cold; Null: doubled C_ra), with what was changed, the figures and
+the run. None lifts the worst capacitance corner to 25 dB, and the row is recorded as out of reach in
+the locked limits.
 
-1. C_B centred between the corners. Shrinking the C_B units from 22.57 to 22.35 um (-2 %) gave 22.02,
-   23.92 and 21.87 dB at ss_hot, ss_cold and ff_cold, and 40.0 dB at tt. Interpolating linearly
-   between the two sizes, the best balance lies near 22.53 um with about 22.9 dB at the worst corner,
-   still short of 25 dB.
-2. The lag at ss_cold. A lag load 27 % smaller gave 21.68 dB (skew 1.5 ps), and 27 % larger gave 22.66
-   dB (skew 18.1 ps), against 22.61 dB. The null there is set by detuning, not by the lag.
-3. Less capacitor reactance in path A. Doubling C_ra (68 units) gave 26.18 dB at ss_hot but 21.04 dB
-   at ss_cold and 34.29 dB at tt. It moves the balance between the corners and does not lift the
-   worst one.
+## With the drawn core
 
-The row stays on the pending list. The project's own rows null_typ (25 dB at tt) and the floors
-null_floor_ss_hot, null_floor_ss_cold and null_floor_ff_cold (the figures above, rounded down) gate
-the null meanwhile.
+The drawn core changed the output stage and its wiring, so branch A's lag load (now 140 um and 345 um
+of gate) and the C_B units (now 22.64 um square, 0.6 % over nominal) were set again on the extracted
+core. A larger C_B raises the null at the low capacitance corners and lowers it at the high one, and
+this size balances the three floors. `signoff run signoff/babrix.toml` on commit 1d174e2 gives:
+
+| corner | ratio_db | floor | skew_ps |
+|---|---|---|---|
+| tt | 46.98 | 25 (null_typ) | 15.0 |
+| ss_hot (cap low) | 23.35 | 23.2 | 17.1 |
+| ss_cold (cap high) | 22.69 | 22.6 | 11.3 |
+| ff_cold (cap low) | 23.50 | 23.0 | 13.2 |
+
+The 20 mismatch samples at tt give 30.4 to 50.6 dB. The project's rows null_typ and the three floors
+gate the null meanwhile.
