@@ -32,7 +32,8 @@ the pending list (signoff/pending).
      - Drain switching loss and branch B's harmonics do not depend on phi, so efficiency rises
        monotonically and its maximum lands on the sweep's edge.
      - serious
-     - None found. The analysis and three attempts are recorded, and the row is pending.
+     - None found. The analysis and three attempts are recorded, and the row is recorded as out of
+       reach in the locked limits.
      - sweep bench, row de_peak; efficiency-peak note
    * - 3
      - A C-only extraction leaves out the strap resistance, which the null and power feel.
@@ -87,12 +88,13 @@ the pending list (signoff/pending).
      - At ss, 1.62 V, 85 C the first plan gave 15.7 dBm and 37 % at phi_c with low capacitance.
      - serious
      - ss_hot carries low resistance and capacitance, and R_OUT is 16 ohm.
-     - rows pout_90 (16.27 dBm at ss_hot) and de_phic (37.0 % at ss_hot)
+     - rows pout_90 (16.06 dBm at ss_hot) and de_phic (36.6 % at ss_hot), extracted core
    * - 10
      - The null's detuning bound was understated, and ss_cold was missing.
      - Lossless detuning alone gives 24.3 dB with high and 23.7 dB with low capacitance.
      - serious
-     - None found. The null row is unmet at ss_hot, ss_cold and ff_cold, with three attempts recorded.
+     - None found. The null row is unmet at ss_hot, ss_cold and ff_cold, three attempts are recorded,
+       and the row is recorded as out of reach in the locked limits.
      - row null; null note in doc/notes
    * - 11
      - Nothing checks which branch leads.
@@ -107,7 +109,7 @@ the pending list (signoff/pending).
      - At vdd 1.62 V and vddpa 1.98 V the output PMOS is not fully off.
      - minor
      - Every corner sets vddpa equal to vdd. The peak bench prints the largest device voltages, which
-       reach 2.06 V drain-source and 2.03 V gate-source at ff_cold on the schematic.
+       reach 2.06 V drain-source and 2.02 V gate-source at ff_cold with the extracted core.
      - peak bench (vds_max_v, vgs_max_v)
    * - 13
      - Two figures could pass or fail for the wrong reason.

@@ -58,7 +58,10 @@ fingered devices (from Magic's extraction of single rows), which no strap change
 drain efficiency at phi_c. The efficiency was won back by cutting the output switches to 0.7 of the
 0.8 ohm sizing (2.4 mm and 0.88 mm a branch), which lowers the junction capacitance, and by turning
 the output nmos on later (xngp from 160 to 120 um a branch), which cuts shoot-through. Output power at
-90 degrees pays about 0.2 dB for the larger switch resistance.
+90 degrees pays about 0.2 dB for the larger switch resistance. The later nmos turn-on also makes each
+branch's two edges unequal, which raises the second harmonic at the antenna port from about -49 to
+-29 dBc at peak and from about -47 to -22 dBc at phi_c at tt. The harmonic filter that a radio needs
+for the third harmonic must reject it too.
 
 Branch A's lag and the C_B units were then set again on the extracted core: the lag load is 140 um
 and 345 um of gate (from 110 and 275 um), and C_B's units are 22.64 um square (from 22.57 um), which
