@@ -28,7 +28,13 @@ of de_phic at the crossing. The design took 200 um, which kept 2.3 points of eff
 again after this search, and with them the design gives 0.113 V at ss_cold and 36.5 % at
 ff_hot_162_lowrc (Corner crossings), so excursion_phic stays unmet.
 
+With the final lag and C_B, one more copy moved the other edge: a stronger xngp (140 um a branch,
+from 120 um), which turns the output nmos on earlier, brought the excursion at phi_c to 0.076 V at
+ss_cold and kept every sign-off corner under 0.1 V, but drain efficiency at phi_c fell to 35.6 % at
+ss_hot and 34.8 % at ff_hot_162_lowrc, below the de_phic row at that crossing.
+
 ## Run
 
 `signoff sim extra/crossings.toml peak` and `phic` with `--corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot_162_lowrc` on each patched copy after `make extract`, 2026-12-21.
+tt,ss_hot,ss_cold,ff_cold,ff_hot_162_lowrc` on each patched copy after `make extract`, 2026-12-21; the
+last copy was of commit b1247c1.

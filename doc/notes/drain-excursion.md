@@ -26,7 +26,9 @@ which cuts the excursion and gains efficiency margin at the same time:
 | first design, schematic (commit 9029bbe) | 0.158 (ss_hot) | 0.193 (ss_cold) | 37.0 (ss_hot, crossings not run) |
 | drawn core | 0.080 (ss_hot) | 0.113 (ss_cold) | 36.5 (ff_hot_162_lowrc) |
 
-excursion_peak is met at the sign-off corners. excursion_phic stays on the pending list at 0.113 V, because the four recorded
+With the later nmos turn-on the worst case moved to the other edge: at phi_c and ss_cold branch B's
+drain rises 0.113 V above vddpa after its pmos turns off and before its nmos turns on, and at peak and
+ss_hot the same edge gives 0.080 V. excursion_peak is met at the sign-off corners. excursion_phic stays on the pending list at 0.113 V, because the four recorded
 attempts (Drain excursion: shorter dead time on both edges; earlier pmos turn-on only; faster split
 driver; dead time set again on the extracted core) reach 0.1 V at ss_cold only by giving up the
 efficiency row at phi_c. The figures of the drawn core are from `make crossings` on the extracted
