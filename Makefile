@@ -2,6 +2,7 @@ CONFIG ?= signoff/babrix.toml
 BENCH ?= am
 CORNER ?= tt
 JOBS ?= 2
+CROSSINGS = tt,ss_hot,ss_cold,ff_cold,ss_cold_198,ff_hot_162_lowrc,ff_hot_162_highrc,ss_lowrc,ff_highrc
 
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
@@ -36,7 +37,8 @@ signoff: setup extract
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || status=1; done; exit $$status
 
 # the RC extraction of the core, its strap resistance, and the peak, null and phic benches on it, outside CI
-# Magic's per-finger RC netlist makes each whole-amplifier run take tens of minutes on one core.
+# Magic's per-finger RC netlist makes each whole-amplifier run take about an hour on one core, so the
+# runs settle for 15 cycles, which the bench's settling check still holds to 0.05 dB.
 rc: layout
 	signoff extract extra/core_rc.toml babrix_core
 	mkdir -p build/rc
@@ -44,15 +46,17 @@ rc: layout
 	$(MAKE) extract
 	python3 scripts/strap_resistance.py build/rc/babrix_core.spice --lump build/merged/babrix_core.spice build/rc/lumped.spice | tee build/rc/straps.txt
 	signoff sim signoff/babrix.toml peak phic null --corner tt,ss_hot,ff_cold --samples 0 -j $(JOBS) -D core_netlist=build/rc/lumped.spice --out build/rc/lumped | tee build/rc/lumped.txt
-	signoff sim signoff/babrix.toml peak null phic --corner tt --samples 0 -j 3 -D core_netlist=build/rc/babrix_core.spice --out build/rc/sim | tee build/rc/sim.txt
+	signoff sim extra/rc.toml peak null phic --corner tt --samples 0 -j 3 --at settle_cycles=15 -D core_netlist=build/rc/babrix_core.spice --out build/rc/sim | tee build/rc/sim.txt
 
 # the layout picture of the README
 picture: layout
 	python3 scripts/layout_picture.py build/gds/babrix_core.gds doc/layout.png
 
 # each block's shortest bench at the range crossings of extra/crossings.toml, outside CI
+# signoff prints every figure and, at each corner given, its verdict on every row with that figure
 crossings:
-	python3 scripts/crossings.py extra/crossings.toml -j $(JOBS)
+	mkdir -p build
+	signoff sim extra/crossings.toml rx_loop rx_startup peak phic null am --corner $(CROSSINGS) --samples 0 -j $(JOBS) | tee build/crossings.txt
 
 # supply package study, outside CI
 # The package's supply resonance rings for longer than the usual 30 cycles, so every run settles for

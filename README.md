@@ -148,4 +148,4 @@ uses and runs the same two commands.
 | extra/ | configurations run outside CI: the crossings, the package study and the RC extraction |
 | tests/ | pytest cases, test inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | the design review, one note per design failure, missed limit or study, one record per attempt at a missed limit, and the layout picture |
-| scripts/ | junction areas for fingered devices, the crossings runner, the strap resistance of the RC extraction, and the layout picture |
+| scripts/ | junction areas for fingered devices, the strap resistance of the RC extraction, and the layout picture |

@@ -15,16 +15,18 @@ the sign-off configuration and adds only corners, so CI never runs them.
 | ff_highrc | ff | 1.98 | -40 | high | fast devices against high passives, at ff_cold's supply and temperature |
 
 `make crossings` runs the shortest bench of each block at every corner of that file, the four
-sign-off corners included for comparison. The receiver is covered by rx_loop and rx_startup, and
-the taper, lag, core and network by the whole-amplifier benches peak, phic, null and am. Mismatch
-samples are left out (`--samples 0`). The run fails when a bench prints no figures or misses one,
-and a missed row alone does not fail it.
+sign-off corners included for comparison, with `signoff sim extra/crossings.toml rx_loop rx_startup
+peak phic null am --samples 0`. The receiver is covered by rx_loop and rx_startup, and the taper, lag,
+core and network by the whole-amplifier benches peak, phic, null and am. signoff prints every figure
+and its verdict on every row with that figure at each corner given, including rows that the
+sign-off applies at fewer corners (null_typ and the null floors), which the table below leaves out.
 
 ## Results
 
 Every figure comes from the extracted core (the merged-finger C-only extraction of the drawn
-babrix_core) with the other blocks as schematics. The run was `make crossings` on commit 9b36a6a on
-2026-12-21, at two workers. A figure outside a row that applies at its corner is marked "missed".
+babrix_core) with the other blocks as schematics. They were taken from `make crossings` on commit
+9b36a6a on 2026-12-21, at two workers, which ran the same `signoff sim` of each bench through a script
+that has since been dropped. A figure outside a row that applies at its corner is marked "missed".
 
 | figure | row | tt | ss_hot | ss_cold | ff_cold | ss_cold_198 | ff_hot_162_lowrc | ff_hot_162_highrc | ss_lowrc | ff_highrc |
 |---|---|---|---|---|---|---|---|---|---|---|
