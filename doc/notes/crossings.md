@@ -24,9 +24,8 @@ sign-off applies at fewer corners (null_typ and the null floors), which the tabl
 ## Results
 
 Every figure comes from the extracted core (the merged-finger C-only extraction of the drawn
-babrix_core) with the other blocks as schematics. They were taken from `make crossings` on commit
-9b36a6a on 2026-12-21, at two workers, which ran the same `signoff sim` of each bench through a script
-that has since been dropped. A figure outside a row that applies at its corner is marked "missed".
+babrix_core) with the other blocks as schematics. The run was `make crossings JOBS=4` on commit b50f9e5
+on 2026-12-21, which took 51 s of wall time and 2 min 42 s of CPU time. A figure outside a row that applies at its corner is marked "missed".
 
 | figure | row | tt | ss_hot | ss_cold | ff_cold | ss_cold_198 | ff_hot_162_lowrc | ff_hot_162_highrc | ss_lowrc | ff_highrc |
 |---|---|---|---|---|---|---|---|---|---|---|
