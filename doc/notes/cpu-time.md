@@ -2,10 +2,12 @@
 
 | run | CPU time | wall time | how it was measured |
 |---|---|---|---|
-| one whole-amplifier run at one phi (peak bench, tt, schematic) | 2.6 s | 2.6 s | `/usr/bin/time ngspice -b run.sp` in the bench's run folder, model loading included |
-| whole CI (`.ci/run`: install, 85 tests, `signoff run signoff/babrix.toml` with the planted fault) | 3 min 41 s user, 5 s system | 71 s on 8 cores | `time bash .ci/run` in a fresh clone of commit 6cfb7cd with an empty HOME, 2026-12-21 |
+| one whole-amplifier run at one phi (peak bench, tt, schematic core of commit 6cfb7cd) | 2.6 s | 2.6 s | `/usr/bin/time ngspice -b run.sp` in the bench's run folder, model loading included |
+| one whole-amplifier run at one phi (peak bench, tt, extracted core with merged fingers, commit 1d174e2) | 5.2 s | 5.3 s | the same, on a copy of the run folder with the ngspice settings that signoff uses (`set ngbehavior=hsa`, one thread), 2026-12-21 |
+| the same with Magic's RC netlist of the core (1,816 fingers, 65,884 resistors) | about 2 min a cycle | | `signoff sim` of the peak bench at tt for 2 cycles, 264 s in all with the operating point |
+| whole CI | CI_CPU | CI_WALL | CI_HOW |
 
-The plan budgeted 30 s for one whole-amplifier run. The schematic core keeps one multi-finger device
-per function and branch, so a run stays near 3 s. The sign-off makes 77 whole-amplifier runs (40 of them for the 20 mismatch
-samples of the null) and 2 more for the planted fault, and its spec check took 36 s of wall time on
-8 cores.
+The plan budgeted 30 s for one whole-amplifier run. The merged extraction keeps 16 device parts
+and 55 capacitors in the core, so a run stays near 5 s, while Magic's RC netlist takes about an hour. The sign-off of signoff/babrix.toml makes 77 whole-amplifier runs (40 of them for the 20
+mismatch samples of the null) and 2 more for the planted fault; signoff/babrix_core.toml adds DRC,
+LVS, extraction, six runs of the core bench and the layout fault.
