@@ -108,9 +108,10 @@ caught by LVS. The picture is made by scripts/layout_picture.py (`make picture`)
 | strap resistance, pull-up and pull-down of branch A (ohm) | 0.93, 1.17 | 0.1 per branch | `make rc`, RC extraction |
 
 Both budgets are missed. Most of the output capacitance is coupling between the fingers' source and
-drain strips, and the output switches were made smaller to keep drain efficiency at phi_c. The
-resistance costs about 0.5 dB of output power and 4.6 points of drain efficiency at peak in a lumped
-estimate, and moves the lag for the deepest null by about 9 ps. The notes The drawn core and RC
+drain strips, and the output switches were made smaller to keep drain efficiency at phi_c. On Magic's RC
+netlist at tt the straps cost 0.7 dB of output power and 6 points of drain efficiency at peak, nothing
+at phi_c, and take 12 ps off the A to B skew, which leaves the null at 28.9 dB, so every row at tt
+still holds. The notes The drawn core and RC
 extraction of the core give the details.
 
 ## Studies outside CI

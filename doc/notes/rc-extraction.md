@@ -31,6 +31,42 @@ and output fingers over all six rows cut the pull-up to 0.84 ohm for 128 fF more
 wiring capacitance already exceeds its budget and costs efficiency at phi_c, neither was taken.
 Both budgets stand on the pending list.
 
+## Runs on the RC netlist
+
+`make rc` runs the peak, phic and null benches at tt on Magic's RC netlist through extra/rc.toml,
+which raises signoff's time-out. Each run settles for 15 cycles instead of 30 (the load fundamental
+settles to 0.01 % within 15 cycles at tt, and the settling check of the post script still applied),
+and still took about 52 minutes of CPU time. The null bench's deck runs phi = 0 and then phi = 90
+degrees, so it was stopped after its phi = 0 run, and its ratio was taken by the post script from
+that run and the peak bench's phi = 90 run, which is the same circuit, source and time step.
+
+| figure at tt | C-only extraction | RC extraction | change |
+|---|---|---|---|
+| output power at 90 deg (dBm) | 17.71 | 17.02 | -0.69 dB |
+| drain efficiency at 90 deg (%) | 68.9 | 62.9 | -6.0 points |
+| total supply power at peak (mW) | 133.8 | 127.1 | |
+| PAE at peak (%) | 44.1 | 39.6 | |
+| drain efficiency at phi_c (%) | 41.2 | 41.2 | none |
+| output power at phi_c (dBm) | 10.26 | 10.44 | |
+| null, 90 deg over 0 deg (dB) | 47.0 | 28.9 | -18.1 dB |
+| A to B skew at phi = 0 (ps) | 15.0 | 3.1 | -11.9 ps |
+| drain excursion at 90 deg, at the ports (V) | 0.064 | 0.019 | |
+| H2, H3, H5 at 90 deg (dBc) | -28.6, -16.0, -22.3 | -21.8, -17.1, -26.4 | |
+| H2, H3, H5 at phi_c (dBc) | -21.8, -8.6, -14.7 | -11.8, -11.1, -22.4 | |
+
+Every row at tt still holds on the RC netlist: output power, both efficiencies, total supply power,
+the null at tt (null_typ, 25 dB) and the drain excursion. The strap resistance costs 0.7 dB of output
+power and 6 points of drain efficiency at peak, and nothing at phi_c, where the currents are smaller.
+The straps slow both branches' edges and take 12 ps off the A to B skew, so the lag that gives the
+deepest null on the C-only extraction leaves 28.9 dB here. The excursion is read at out_a and out_b,
+the ports, which the straps separate from the drains, so the drains themselves swing further than
+this figure shows. The second harmonic rises at phi_c, because the straps make each branch's two
+edges less alike.
+
+The runs were `signoff sim extra/rc.toml peak null phic --corner tt --samples 0 --at settle_cycles=15
+-D core_netlist=build/rc/babrix_core.spice` on the layout of commit 9b36a6a (the same as every later
+commit), 2026-12-21, with the null ratio taken as above.
+
 ## Lumped estimate
 
 A quick estimate puts the strap resistances of the table in series with the merged switches of the
@@ -45,8 +81,9 @@ C-only extraction, one resistor for each switch's output and one for its supply:
 | A to B skew at phi = 0 (ps) | 15.0 | 6.4 | 17.1 | 9.0 | 13.2 | 5.1 |
 | drain excursion at 90 deg (V) | 0.064 | 0.076 | 0.080 | 0.084 | 0.079 | 0.111 |
 
-Every binding row that the C-only extraction meets still holds. The straps slow both branches' edges
-and take 8 to 9 ps off the A to B skew, so the lag that gives the deepest null on the C-only
+At tt the estimate gives about two thirds of the changes of the RC netlist (0.50 against 0.69 dB of
+power, 8.6 against 11.9 ps of skew). Every binding row that the C-only extraction meets still holds
+in it. The straps slow both branches' edges and take 8 to 9 ps off the A to B skew, so the lag that gives the deepest null on the C-only
 extraction is short by that much here: null_typ holds at 31.7 dB, but the floors of ss_hot (23.2 dB)
 and ff_cold (23.0 dB) are missed by 0.2 and 0.3 dB, and excursion_peak by 11 mV at ff_cold. With a
 lag load 1.3 times the present one the estimate gives 48.5 dB at tt, 23.14 dB at ss_hot, 22.83 dB at
