@@ -30,7 +30,6 @@ save v(vdd) v(out_a) v(out_b) i(vprobe_a) i(vprobe_b)
 let omega = 2*pi*900e6
 let r_on = vector(4)
 let c_out = vector(4)
-set names = ( pull_up_a pull_up_b pull_down_a pull_down_b )
 let case = 0
 
 * inputs low turn both output pmos on, inputs at vdd both nmos
