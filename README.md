@@ -47,7 +47,8 @@ drawn core.
 ## Results
 
 The figures below were made by `signoff run signoff/babrix.toml` and `signoff run
-signoff/babrix_core.toml` on commit 1d174e2 on 2026-12-21, the runs that `make signoff` makes. Every
+signoff/babrix_core.toml` on commit 1d174e2 on 2026-12-21, the runs that `make signoff` makes, and
+`.ci/run` in a fresh clone of commit 2adb313 gave the same figures. Every
 whole-amplifier figure simulates the drawn core from its C-only extraction with parallel fingers
 merged ("extracted core" below) and the receivers, tapers, lag stages and network as schematics. No
 model exists yet. The corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 85 C, low R and C), ss_cold
