@@ -11,7 +11,6 @@ import dataclasses
 import math
 import re
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 WIDEST_PART_UM = 1000.0

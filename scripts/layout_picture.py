@@ -6,7 +6,6 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 # wells, diffusion and poly, then the metals that carry the straps

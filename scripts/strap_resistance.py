@@ -9,7 +9,6 @@ Even sharing is right here because each finger's own resistance is a thousand ti
 import argparse
 import re
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 import numpy as np
