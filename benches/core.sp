@@ -70,6 +70,15 @@ let mismatch[0] = abs(r_on[0] - r_on[1])/r_on[0]
 let mismatch[1] = abs(r_on[2] - r_on[3])/r_on[2]
 let r_branch_mismatch_pct = 100*vecmax(mismatch)
 print r_on_max_ohm c_out_max_pf r_pull_up_ohm r_pull_down_ohm r_branch_mismatch_pct
+
+* each branch on its own, for the model
+let r_up_a_ohm = r_on[0]
+let r_up_b_ohm = r_on[1]
+let r_down_a_ohm = r_on[2]
+let r_down_b_ohm = r_on[3]
+let c_drain_a_pf = (c_out[0] + c_out[2])/2*1e12
+let c_drain_b_pf = (c_out[1] + c_out[3])/2*1e12
+print r_up_a_ohm r_up_b_ohm r_down_a_ohm r_down_b_ohm c_drain_a_pf c_drain_b_pf
 .endc
 
 .end
