@@ -6,7 +6,7 @@ CROSSINGS = tt,ss_hot,ss_cold,ff_cold,ss_cold_198,ff_hot_162_lowrc,ff_hot_162_hi
 
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: setup test sim layout extract signoff crossings package rc picture
+.PHONY: setup test sim layout extract signoff crossings package rc picture plots
 
 # python environment, with the klayout module for the layout script
 setup: .venv/installed
@@ -51,6 +51,10 @@ rc: layout
 # the layout picture of the README
 picture: layout
 	python3 scripts/layout_picture.py build/gds/babrix_core.gds doc/layout.png
+
+# the datasheet's curves, from the runs of the last make signoff
+plots:
+	python3 scripts/datasheet_plots.py --spec build/signoff/babrix/spec --out doc/plots
 
 # each block's shortest bench at the range crossings of extra/crossings.toml, outside CI
 # signoff prints every figure and, at each corner given, its verdict on every row with that figure

@@ -4,9 +4,9 @@ Design review
 The plan of Babrix was reviewed before any circuit was drawn, by reading and arithmetic, against
 ordinary operation, limits and mode changes, and the budgets. A second reading of the plan and the
 specification added one case, and a reading of the first transistor design (its netlists and
-waveforms, and runs at crossings and input levels beyond the four corners) added findings 16 to 18. The table keeps each finding with the test or run of this project that
-covers it. Rows marked "not built" wait for the part that carries them, and each such part stands on
-the pending list (signoff/pending).
+waveforms, and runs at crossings and input levels beyond the four corners) added findings 16 to
+18. The table keeps each finding with the test or run of this project that covers it, and every
+finding left unmet stands on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -63,9 +63,12 @@ the pending list (signoff/pending).
      - A model on the ideal law or on nominal capacitors misses model_phic.
      - The ideal law is 0.7 dB off at phi_c, and nominal MIM values 0.5 dB off at ff_cold.
      - serious
-     - Not built. The model will solve the lossy network with path impedances from babrix_net at the
-       corner.
-     - pending (model, babrix:spec:model_phic)
+     - The model solves both lossy paths harmonic by harmonic, with path impedances from an .ac run
+       of babrix_net at the corner, switch resistance from the core bench, and the branches from the
+       extracted core's drains with their load-dependent edge shifts. It agrees with the transistors
+       at phi_c within 0.23 dB at every corner.
+     - row model_phic (model bench); test_model (lossless network against the P_OUT law, nominal,
+       high and low capacitance against a nodal solution); the model note
    * - 7
      - Magic's per-finger netlist breaks the CPU budget.
      - About 3,700 fingers make a whole-amplifier run 50 to 100 times slower.
@@ -109,8 +112,9 @@ the pending list (signoff/pending).
      - At vdd 1.62 V and vddpa 1.98 V the output PMOS is not fully off.
      - minor
      - Every corner sets vddpa equal to vdd. The peak bench prints the largest device voltages, which
-       reach 2.06 V drain-source and 2.02 V gate-source at ff_cold with the extracted core.
-     - peak bench (vds_max_v, vgs_max_v)
+       reach 2.06 V drain-source and 2.02 V gate-source at ff_cold with the extracted core, and the
+       datasheet states both the rule and the excess.
+     - peak bench (vds_max_v, vgs_max_v); datasheet, Absolute maximum ratings
    * - 13
      - Two figures could pass or fail for the wrong reason.
      - A drifting bias passes rx_startup if the end of the run is taken as final, and a signed law
@@ -149,17 +153,20 @@ the pending list (signoff/pending).
      - The peak and phic benches print the excursion beyond vddpa and vss, and project rows bound it
        at 0.1 V at every corner. An earlier pmos turn-on cut it from 0.16 to 0.08 V at peak and from
        0.19 to 0.11 V at phi_c. The phi_c row stays unmet at ss_cold, because a shorter dead time
-       there costs the efficiency row at phi_c.
+       there costs the efficiency row at phi_c. The datasheet states the device voltages.
      - rows excursion_peak (met) and excursion_phic (pending, four attempts recorded); note Drain
-       excursion beyond the rails
+       excursion beyond the rails; datasheet, Device voltages
    * - 17
      - Branch B's harmonics reach the antenna port.
      - The third harmonic is about -16 dBc at peak and -8 dBc at phi_c at tt, and no figure reported
        it.
      - serious
-     - The peak and phic benches print H2, H3 and H5 at the load in dBc, for the datasheet. They gate
-       nothing, since the external filter that a radio needs is the integrator's.
-     - peak and phic benches (h2_dbc, h3_dbc, h5_dbc); test_post (tones of known level)
+     - The peak and phic benches print H2, H3 and H5 at the load in dBc. They gate nothing, since the
+       external filter that a radio needs is the integrator's. The datasheet gives the highest level
+       of each at the port over the corners (H3 reaches +3.0 dBm at ff_cold) and the rejection that a
+       spurious limit asks of the filter.
+     - peak and phic benches (h2_dbc, h3_dbc, h5_dbc); test_post (tones of known level); datasheet,
+       Harmonics
    * - 18
      - The benches assume ideal supplies, and the IP has no on-chip decoupling.
      - With 1 nH in each supply feed and no decoupling, the typical null falls to about 21 dB, output
@@ -167,5 +174,7 @@ the pending list (signoff/pending).
      - serious
      - One study outside CI with 1 nH and 0.1 ohm in each of vdd, vddpa and vss finds the decoupling
        that keeps the rows: 300 pF on each supply pair with little series resistance and inductance,
-       and a low-inductance ground. The datasheet, still pending, will state it.
-     - package study (``make package``), note Supply pins through a package
+       and a low-inductance ground. The datasheet states it among the recommended operating
+       conditions.
+     - package study (``make package``), note Supply pins through a package; datasheet, Recommended
+       operating conditions

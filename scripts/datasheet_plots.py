@@ -19,6 +19,7 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
 SIZE = (6.4, 3.6)
 DPI = 100
+STAMP = "drawn by scripts/datasheet_plots.py"
 
 
 def model_record(spec, corner):
@@ -39,8 +40,9 @@ def transistor_points(spec, corner, plan):
         for phi in post.bench_phis(bench, plan["phi_c"]):
             window = post.measure_window(folder, phi, plan)
             output = spectrum.phasor(window, post.OUT)
-            sources = spectrum.phasor(window, "v(src_a)") * spectrum.phasor(window, "v(src_b)")
-            middle = np.sqrt(sources / abs(sources))
+            # in_a leads by 2 phi, so the sources' common phase is source a's less phi
+            source_a = spectrum.phasor(window, "v(src_a)")
+            middle = source_a / abs(source_a) * np.exp(-1j * np.radians(phi))
             points[round(phi, 3)] = (spectrum.dbm(post.load_power(window)), 100 * post.output_efficiency(window), output / middle)
     return points
 
@@ -73,6 +75,7 @@ def power_and_efficiency(spec, plan, path):
     efficiency_axis.set_ylabel("drain efficiency (%)")
     power_axis.legend(fontsize=7)
     figure.suptitle("lines: model; dots: transistors with the extracted core", fontsize=8)
+    figure.text(0.99, 0.01, STAMP, fontsize=5, color="grey", ha="right")
     figure.tight_layout()
     figure.savefig(path)
 
@@ -96,6 +99,7 @@ def am_pm(spec, plan, path):
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     axis.set_title("AM-PM; lines: model, dots: transistors with the extracted core", fontsize=8)
+    figure.text(0.99, 0.01, STAMP, fontsize=5, color="grey", ha="right")
     figure.tight_layout()
     figure.savefig(path)
 
@@ -103,9 +107,13 @@ def am_pm(spec, plan, path):
 def qam_spectrum(spec, path):
     record = model_record(spec, "tt")
     output, _ = output_and_phase(record)
+    imbalanced = np.array(record["output_imbalance_v"]["real"]) + 1j * np.array(record["output_imbalance_v"]["imag"])
     chain = modulation.chain(np.array(record["phi_deg"]), output)
+    mismatch = modulation.chain(np.array(record["phi_deg"]), imbalanced, lut_gain=output)
+    traces = ((chain.plain, "without predistortion"), (chain.predistorted, "with predistortion"),
+              (mismatch.predistorted, "with predistortion, worst mismatch sample"))
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
-    for signal, label in ((chain.reference, "ideal"), (chain.plain, "without predistortion"), (chain.predistorted, "with predistortion")):
+    for signal, label in traces:
         frequency, density = modulation.power_spectrum(signal)
         level = density / np.max(density)
         axis.plot(frequency / 1e6, 10 * np.log10(np.maximum(level, 1e-12)), linewidth=0.8, label=label)
@@ -119,16 +127,45 @@ def qam_spectrum(spec, path):
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     axis.set_title("16-QAM, 5 Msym/s, model at tt; shaded: adjacent channels", fontsize=8)
+    figure.text(0.99, 0.01, STAMP, fontsize=5, color="grey", ha="right")
     figure.tight_layout()
     figure.savefig(path)
+
+
+def comparison(spec, plan):
+    """Model against transistors at every phi that a bench ran, as a markdown table."""
+    lines = ["| corner | phi (deg) | output power, transistors (dBm) | model (dBm) | drain efficiency, transistors (%) | model (%) | AM-PM, transistors (deg) | model (deg) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        record = model_record(spec, corner)
+        phi = np.array(record["phi_deg"])
+        output, phase = output_and_phase(record)
+        power = 10 * np.log10(np.abs(output) ** 2 / (2 * post.LOAD_OHM) / 1e-3)
+        efficiency = 100 * np.array(record["drain_efficiency"])
+        points = transistor_points(spec, corner, plan)
+        for angle in sorted(points):
+            measured_power, measured_efficiency, measured_output = points[angle]
+            am_pm = "" if 90.0 not in points or angle == 0 else f"{np.degrees(np.angle(measured_output / points[90.0][2])):.2f}"
+            model_am_pm = "" if angle == 0 else f"{np.interp(angle, phi, phase):.2f}"
+            lines.append(f"| {corner} | {angle:g} | {measured_power:.2f} | {np.interp(angle, phi, power):.2f} | "
+                         f"{measured_efficiency:.1f} | {np.interp(angle, phi, efficiency):.1f} | {am_pm} | {model_am_pm} |")
+    return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", type=Path, default=Path("build/signoff/babrix/spec"))
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
+    parser.add_argument("--table", action="store_true", help="print the model against the transistors, and draw nothing")
     arguments = parser.parse_args(argv)
     plan = post.read_plan()
+    if arguments.table:
+        try:
+            print(comparison(arguments.spec, plan))
+        except (post.RunError, spectrum.SpectrumError) as error:
+            print(f"datasheet_plots: {error}", file=sys.stderr)
+            return 1
+        return 0
     arguments.out.mkdir(parents=True, exist_ok=True)
     try:
         power_and_efficiency(arguments.spec, plan, arguments.out / "power_efficiency.png")

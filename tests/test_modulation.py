@@ -221,3 +221,18 @@ def test_malformed_signal_raises(signal):
         modulation.evm_pct(signal, signal[:-16])
     with pytest.raises(modulation.ModulationError, match="peak amplitude"):
         modulation.outphase(signal, 0.0)
+
+
+@pytest.mark.parametrize("lower, upper", [(0.001, 0.01), (0.01, 0.001)])
+def test_acpr_takes_the_worse_side(signal, lower, upper):
+    both = signal + tone(-modulation.CHANNEL_SPACING, lower, signal.size) + tone(modulation.CHANNEL_SPACING, upper, signal.size)
+
+    assert modulation.acpr_dbc(both) == pytest.approx(-20.0, abs=0.2)
+
+
+def test_spectrum_has_the_raised_cosine_edge(signal):
+    # at 3.0 MHz the raised cosine of roll-off 0.28 at 5 Msym/s is 0.5 (1 + cos(pi / 0.28 * (0.6 - 0.36))), -13.1 dB
+    frequency, density = modulation.power_spectrum(signal)
+    passband = np.mean(density[np.abs(frequency) < 1.0e6])
+    edge = np.mean(density[np.abs(np.abs(frequency) - 3.0e6) < 0.05e6])
+    assert 10 * np.log10(edge / passband) == pytest.approx(-13.1, abs=1.5)

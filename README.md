@@ -33,6 +33,10 @@ comes from the path losses and from the dead time (the load current moves branch
 branch B's late). Every inductor is the lumped Q = 14 model of models/inductor_q14.spice, outside the
 drawn core.
 
+The [Babrix datasheet](doc/datasheet.md) is the reference manual of the IP: pins, operating conditions,
+decoupling, characteristics at each corner, harmonics, noise, linearity with predistortion, and how
+to drive in_a and in_b.
+
 ## Ports
 
 | port | direction | supply | description |
@@ -50,8 +54,9 @@ The figures below were made by `signoff run signoff/babrix.toml` and `signoff ru
 signoff/babrix_core.toml` on commit 1d174e2 on 2026-12-21, the runs that `make signoff` makes, and
 `.ci/run` in a fresh clone of commit 2adb313 gave the same figures. Every
 whole-amplifier figure simulates the drawn core from its C-only extraction with parallel fingers
-merged ("extracted core" below) and the receivers, tapers, lag stages and network as schematics. No
-model exists yet. The corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 85 C, low R and C), ss_cold
+merged ("extracted core" below) and the receivers, tapers, lag stages and network as schematics. The
+model figures come from `signoff sim signoff/babrix.toml model --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0` on the tree committed as af61656, whose circuits are those of 1d174e2. The corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 85 C, low R and C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). A figure outside its limit is
 marked "missed".
 
@@ -69,8 +74,12 @@ marked "missed".
 | receiver phase margin (deg) | at least 60 | 93.3 | 91.1 | 92.9 | 95.6 | schematic | met |
 | receiver bias start-up (ns) | at most 200 | 12.3 | 12.4 | 45.8 | 11.3 | schematic | met |
 | PAE at peak (%), stretch | at least 35 | 44.1 | 40.4 | 46.6 | 41.9 | extracted core | met |
-| model against transistors at phi_c (dB) | at most 0.5 | | | | | model | not built |
-| model EVM (%), stretch | at most 3 | | | | | model | not built |
+| model against transistors at phi_c (dB) | at most 0.5 | 0.07 | 0.14 | 0.23 | 0.03 | model | met |
+| model EVM after predistortion (%), stretch | at most 3 | 0.001 | 0.11 | 0.33 | 0.31 | model | met |
+| model EVM without predistortion (%) | | 0.76 | 4.18 | 4.32 | 3.76 | model | printed |
+| model EVM after predistortion, worst mismatch sample (%) | | 1.68 | 2.38 | 1.75 | 0.75 | model | printed |
+| model ACPR without and with predistortion (dBc) | | -45.7, -51.9 | -31.3, -50.8 | -31.1, -46.6 | -32.2, -47.0 | model | printed |
+| noise floor at 90 deg, estimate (dBc/Hz) | | -153.4 | -149.9 | -155.7 | -156.3 | model | printed |
 | null at tt, project row (dB) | at least 25 | 47.0 | | | | extracted core | met |
 | null floors, project rows (dB) | 23.2, 22.6, 23.0 | | 23.35 | 22.69 | 23.50 | extracted core | met |
 | drain excursion at 90 deg, project row (V) | at most 0.1 | 0.065 | 0.080 | 0.020 | 0.079 | extracted core | met |
@@ -136,7 +145,8 @@ tests.
 `signoff` is the project's sign-off, and its last line is the verdict: only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands on the pending list. One bench at one
 corner, while designing, is `make sim BENCH=null CORNER=ss_hot`. `.ci/run` installs what the project
-uses and runs the same two commands.
+uses and runs the same two commands. After `make signoff`, `make plots` draws the datasheet's curves
+from its runs (doc/plots, committed).
 
 ## Files
 
@@ -145,9 +155,9 @@ uses and runs the same two commands.
 | cells/ | one block a file: babrix_rx, babrix_taper, babrix_lag (with branch A's lag load), babrix_core (as the unit slices that are drawn), babrix_net, and the top babrix |
 | layout/ | the klayout.db script that draws babrix_core |
 | benches/ | ngspice testbenches: the whole-amplifier benches share inputs.spice and their control scripts and take their supplies from amplifier.spice (ideal) or package.spice; core.sp is the core-alone bench |
-| babrix/ | the spectrum measurement, the benches' post script and the merged-finger extraction |
+| babrix/ | the spectrum measurement, the benches' post script, the merged-finger extraction, and the model: the network and switch model, the 16-QAM signal with predistortion, the noise estimate and the model's command bench |
 | signoff/ | the sign-off configurations (the whole amplifier and the drawn core), the locked limits and the pending list |
 | extra/ | configurations run outside CI: the crossings, the package study and the RC extraction |
 | tests/ | pytest cases, test inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | the design review, one note per design failure, missed limit or study, one record per attempt at a missed limit, and the layout picture |
-| scripts/ | junction areas for fingered devices, the strap resistance of the RC extraction, and the layout picture |
+| doc/ | the datasheet and its plots, the design review, one note per design failure, missed limit, study or model, one record per attempt at a missed limit, and the layout picture |
+| scripts/ | junction areas for fingered devices, the strap resistance of the RC extraction, the layout picture, and the datasheet's plots |
