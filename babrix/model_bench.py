@@ -150,8 +150,7 @@ def main():
             modulation.ModulationError, noise.NoiseError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    post.print_figures(values)
     return 0
 
 

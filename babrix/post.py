@@ -318,6 +318,11 @@ def figures(bench, folder, plan):
     return values
 
 
+def print_figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
@@ -332,8 +337,7 @@ def main(argv=None):
     except (RunError, spectrum.SpectrumError) as error:
         print(f"post {argv[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(values)
     return 0
 
 

@@ -22,6 +22,15 @@ DPI = 100
 STAMP = "drawn by scripts/datasheet_plots.py"
 
 
+def finish(figure, axis, title, path):
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title(title, fontsize=8)
+    figure.text(0.99, 0.01, STAMP, fontsize=5, color="grey", ha="right")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def model_record(spec, corner):
     path = spec / "model" / corner / "model.json"
     try:
@@ -96,12 +105,7 @@ def am_pm(spec, plan, path):
     axis.set_xlabel("phi (deg)")
     axis.set_ylabel("output phase against phi = 90 deg (deg)")
     axis.set_xlim(0, 90)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    axis.set_title("AM-PM; lines: model, dots: transistors with the extracted core", fontsize=8)
-    figure.text(0.99, 0.01, STAMP, fontsize=5, color="grey", ha="right")
-    figure.tight_layout()
-    figure.savefig(path)
+    finish(figure, axis, "AM-PM; lines: model, dots: transistors with the extracted core", path)
 
 
 def qam_spectrum(spec, path):
@@ -124,12 +128,7 @@ def qam_spectrum(spec, path):
     axis.set_ylim(-90, 5)
     axis.set_xlabel("offset from the carrier (MHz)")
     axis.set_ylabel("power density (dB, peak 0)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    axis.set_title("16-QAM, 5 Msym/s, model at tt; shaded: adjacent channels", fontsize=8)
-    figure.text(0.99, 0.01, STAMP, fontsize=5, color="grey", ha="right")
-    figure.tight_layout()
-    figure.savefig(path)
+    finish(figure, axis, "16-QAM, 5 Msym/s, model at tt; shaded: adjacent channels", path)
 
 
 def comparison(spec, plan):

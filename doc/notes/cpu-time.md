@@ -5,6 +5,7 @@
 | one whole-amplifier run at one phi (peak bench, tt, schematic core of commit 6cfb7cd) | 2.6 s | 2.6 s | `/usr/bin/time ngspice -b run.sp` in the bench's run folder, model loading included |
 | one whole-amplifier run at one phi (peak bench, tt, extracted core with merged fingers, commit 1d174e2) | 5.2 s | 5.3 s | the same, on a copy of the run folder with the ngspice settings that signoff uses (`set ngbehavior=hsa`, one thread), 2026-12-21 |
 | the same with Magic's RC netlist of the core (1,816 fingers, 65,884 resistors) | about 2 min a cycle | | `signoff sim` of the peak bench at tt for 2 cycles, 264 s in all with the operating point |
+| the model bench at one corner (tt, the tree committed as af61656): its block runs, 20 mismatch runs of the drains, the noise deck and one whole-amplifier run at phi_c | 64 s | 65 s | `time signoff sim signoff/babrix.toml model --corner tt --samples 0`, 2026-12-21 |
 | whole CI (`.ci/run`: install, 136 tests, layout, extraction, `signoff run` on signoff/babrix.toml and signoff/babrix_core.toml with their planted faults) | 6 min 0 s user, 16 s system | 2 min 33 s on 8 cores | `time env HOME=$(mktemp -d) bash .ci/run` in a fresh clone of commit 2adb313 with ../shared beside it, 2026-12-21 |
 
 The plan budgeted 30 s for one whole-amplifier run. The merged extraction keeps 16 device parts

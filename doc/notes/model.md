@@ -86,6 +86,23 @@ ss_cold, because the switching power is taken with the drains open at every phi,
 current at the edges recovers part of the drain charge. The model's efficiency is therefore a lower
 bound and binds nothing.
 
+## Planted fault
+
+The fault tests/faults/resonator_a_slip.patch enters path A's resonator inductor as 5 nH instead of
+0.5 nH. The model reads it through the .ac run of babrix_net, and the fault's row, de_phic, catches it
+on the transistors. Runs of `signoff sim signoff/babrix.toml model` and `phic` on a copy with the
+patch applied (commit af61656 for the model, 7cedc8a for ss_cold's phic run, the same circuits):
+
+| corner | model output power at phi_c, without and with the fault (dBm) | model null with the fault (dB) | transistor drain efficiency at phi_c with the fault (%) |
+|---|---|---|---|
+| tt | 10.33, 9.12 | 12.2 | 33.7 |
+| ss_hot | 8.44, 7.08 | 14.9 | 28.2 |
+| ss_cold | not run | not run | 36.2 |
+| ff_cold | 11.16, 9.65 | 14.9 | 30.9 |
+
+The model still agrees with the transistors within 0.15 dB at phi_c with the fault in place, because
+both see the same network, so model_phic does not catch it, and de_phic does at three corners.
+
 ## What the model leaves out
 
 - Memory. The resonators' bandwidth (f0 / Q, about 64 MHz) is far wider than the 6.4 MHz signal, so
