@@ -21,9 +21,9 @@ amplitude goes as sin(phi) and drain efficiency stays high down to the compensat
 |---|---|
 | rx (babrix_rx) | AC-coupled receiver: 0.5 pF MIM coupling, inverter self-biased at its threshold by a 41 kohm poly resistor |
 | taper (babrix_taper) | four inverters at a fan-out near 4 |
-| lag (babrix_lag) | buffer into the core; branch A's input carries a gate load that delays branch A so that the output cancels at phi = 0 |
+| lag (babrix_lag) | buffer into the core, with a gate load on branch A's input that delays branch A so that the output cancels at phi = 0 |
 | babrix_core | both branches' split final drivers and CMOS output inverters (2.4 mm PMOS and 0.88 mm NMOS a branch), drawn as one common-centroid array |
-| babrix_net | path A: series resonator (0.5 nH, 62 pF) and L_M = 7.07 nH; path B: 0.5 nH and C_B = 4.13 pF; every inductor a lumped model with Q = 14, outside the drawn core |
+| babrix_net | path A is a series resonator (0.5 nH, 62 pF) and L_M (7.07 nH), path B is 0.5 nH and C_B (4.13 pF), and every inductor is a lumped model with Q = 14, outside the drawn core |
 
 The branches see 16 ohm at the peak (R_OUT), which sets X = omega_0 L_M = 40 ohm and phi_c =
 asin(sqrt(2 R_OUT / R_L)) / 2. Output power follows P_OUT = 2 V_O^2 R_L sin^2(phi) / X^2 with the
@@ -33,9 +33,9 @@ losses of the network on top.
 
 | pin | direction | domain | description |
 |---|---|---|---|
-| in_a | input | vdd | branch A phase, +phi; 900 MHz, 0 dBm available from 50 ohm; AC coupled on chip |
-| in_b | input | vdd | branch B phase, -phi; the same |
-| out | output | vddpa | antenna port into 50 ohm; needs a DC path to vss through the load or the matching network |
+| in_a | input | vdd | branch A phase (+phi) at 900 MHz, 0 dBm available from 50 ohm, AC coupled on chip |
+| in_b | input | vdd | branch B phase (-phi), otherwise as in_a |
+| out | output | vddpa | antenna port into 50 ohm, which needs a DC path to vss through the load or the matching network |
 | vdd | supply | | receivers, tapers, lag buffers and final drivers |
 | vddpa | supply | | output inverters only |
 | vss | ground | | common ground of both supplies |
@@ -47,7 +47,7 @@ Operation beyond these limits was not simulated, and the device models are not d
 | parameter | limit | note |
 |---|---|---|
 | vdd, vddpa | 1.98 V | vddpa must never exceed vdd, or the output PMOS is not fully off |
-| drain-source and gate-source voltage of the output devices | 1.95 V | the range to which the kit documents its models; see Device voltages |
+| drain-source and gate-source voltage of the output devices | 1.95 V | the range to which the kit documents its models (see Device voltages) |
 | temperature | -40 to 85 C | the simulated range |
 | input level | 0 dBm available at each input | the level of every bench |
 
@@ -92,11 +92,12 @@ Conditions are the four sign-off corners with vddpa equal to vdd and ideal suppl
 | ff_cold | fast | 1.98 V | -40 C | low |
 
 The source column says what made each figure:
-- extracted: the whole amplifier in ngspice with the drawn core from its C-only extraction (parallel
-  fingers merged) and the other blocks as schematics, from `signoff run signoff/babrix.toml` and
-  `signoff run signoff/babrix_core.toml` on commit 1d174e2, whose circuits are unchanged since;
-- schematic: the receiver alone, from the same run;
-- model: the behavioural model, from `signoff sim signoff/babrix.toml model --corner
+- extracted figures simulate the whole amplifier in ngspice with the drawn core from its C-only
+  extraction (parallel fingers merged) and the other blocks as schematics, from `signoff run
+  signoff/babrix.toml` and `signoff run signoff/babrix_core.toml` on commit 1d174e2, whose circuits
+  are unchanged since.
+- schematic figures simulate the receiver alone, in the same run.
+- model figures come from the behavioural model, in `signoff sim signoff/babrix.toml model --corner
   tt,ss_hot,ss_cold,ff_cold --samples 0` on the tree committed as af61656.
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | unit | source |
@@ -123,15 +124,15 @@ The source column says what made each figure:
 At typical the output follows sin^2(phi) within 0.17 dB from 60 to 90 degrees (extracted). In 20
 mismatch samples at tt the null stays between 30.4 and 50.6 dB (extracted). The null at the
 capacitance corners is bounded near 24 dB by the MIMs' process spread against fixed inductors, which
-detunes path B; the Out-of-reach rows section gives the reason.
+detunes path B (see Out-of-reach rows).
 
 ![output power and drain efficiency against phi](plots/power_efficiency.png)
 
 The plots of this datasheet are drawn by scripts/datasheet_plots.py (`make plots`) from the runs
-named above. The curves are the model at each corner and the dots the whole-amplifier benches with the extracted
-core (every phi of the sweep at tt, and the peak, phi_c, 45 degree and null runs at each corner). The
-model reads drain efficiency 1 to 4 points low, because it takes the switching power with the drains
-open at every phi.
+named above. The curves are the model at each corner, and the dots are the whole-amplifier benches
+with the extracted core (the sweep and law benches at tt, and the peak, phi_c, 45 degree and null
+runs at each corner). The model reads drain efficiency 1 to 4 points low, because it takes the
+switching power with the drains open at every phi.
 
 ## Harmonics
 
@@ -239,11 +240,11 @@ below the peak at the capacitance corners and 45 dB at typical.
 
 | row | limit | best figure | reason |
 |---|---|---|---|
-| null at every corner | at least 25 dB | 23.35, 22.69, 23.50 dB at ss_hot, ss_cold, ff_cold | the MIMs move by +11.5 % or -11 % against fixed inductors, which detunes path B and bounds the null below 24.9 dB; three attempts recorded |
-| drain-efficiency maximum within 10 deg of phi_c | at most 10 deg | 20 deg, on the sweep's edge | drain switching loss and branch B's harmonics do not depend on phi, so efficiency keeps rising past phi_c; three attempts recorded |
-| drain excursion at phi_c (project row) | at most 0.1 V | 0.113 V at ss_cold | a shorter dead time costs the efficiency row at phi_c; four attempts recorded |
+| null at every corner | at least 25 dB | 23.35, 22.69, 23.50 dB at ss_hot, ss_cold, ff_cold | the MIMs move by +11.5 % or -11 % against fixed inductors, which detunes path B and bounds the null below 24.9 dB (three attempts recorded) |
+| drain-efficiency maximum within 10 deg of phi_c | at most 10 deg | 20 deg, on the sweep's edge | drain switching loss and branch B's harmonics do not depend on phi, so efficiency keeps rising past phi_c (three attempts recorded) |
+| drain excursion at phi_c (project row) | at most 0.1 V | 0.113 V at ss_cold | a shorter dead time costs the efficiency row at phi_c (four attempts recorded) |
 | wiring capacitance on out_a and out_b (architecture budget) | 0.3 pF each | 0.78 and 0.77 pF | coupling between the fingers' source and drain strips |
-| strap resistance a branch (architecture budget) | 0.1 ohm | 0.93 ohm pull-up, 1.17 ohm pull-down | the met5 output fingers and the supply spines; on the RC netlist at tt they cost 0.7 dB and 6 points at peak, and every row at tt holds |
+| strap resistance a branch (architecture budget) | 0.1 ohm | 0.93 ohm pull-up, 1.17 ohm pull-down | the met5 output fingers and the supply spines, which cost 0.7 dB and 6 points at peak on the RC netlist at tt, where every row still holds |
 
 The first two rows are recorded as out of reach in the locked limits and are still simulated and
 printed. Every open item stands on the pending list (signoff/pending) with its figures and the run
