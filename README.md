@@ -50,13 +50,13 @@ to drive in_a and in_b.
 
 ## Results
 
-The figures below were made by `signoff run signoff/babrix.toml` and `signoff run
-signoff/babrix_core.toml` on commit 1d174e2 on 2026-12-21, the runs that `make signoff` makes, and
-`.ci/run` in a fresh clone of commit 2adb313 gave the same figures. Every
-whole-amplifier figure simulates the drawn core from its C-only extraction with parallel fingers
-merged ("extracted core" below) and the receivers, tapers, lag stages and network as schematics. The
-model figures come from `signoff sim signoff/babrix.toml model --corner tt,ss_hot,ss_cold,ff_cold
---samples 0` on the tree committed as af61656, whose circuits are those of 1d174e2. The corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 85 C, low R and C), ss_cold
+The figures below were made by `.ci/run` in a fresh clone of commit 93ae3d1 on 2026-12-21, whose
+`make signoff` runs `signoff run signoff/babrix.toml` and `signoff run signoff/babrix_core.toml`.
+The transistor figures equal those of the earlier runs on commits 1d174e2 and 2adb313, and the model
+figures those of the model bench run on the tree committed as af61656. Every whole-amplifier figure
+simulates the drawn core from its C-only extraction with parallel fingers merged ("extracted core"
+below) and the receivers, tapers, lag stages and network as schematics. The model figures come from
+the model bench at each corner. The corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 85 C, low R and C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). A figure outside its limit is
 marked "missed".
 

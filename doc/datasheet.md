@@ -91,14 +91,13 @@ Conditions are the four sign-off corners with vddpa equal to vdd and ideal suppl
 | ss_cold | slow | 1.62 V | -40 C | high |
 | ff_cold | fast | 1.98 V | -40 C | low |
 
-The source column says what made each figure:
+Every figure of this datasheet without another run named comes from `.ci/run` in a fresh clone of
+commit 93ae3d1 (its `signoff run signoff/babrix.toml` and `signoff run signoff/babrix_core.toml`), on
+2026-12-21. The source column says what made each figure:
 - extracted figures simulate the whole amplifier in ngspice with the drawn core from its C-only
-  extraction (parallel fingers merged) and the other blocks as schematics, from `signoff run
-  signoff/babrix.toml` and `signoff run signoff/babrix_core.toml` on commit 1d174e2, whose circuits
-  are unchanged since.
-- schematic figures simulate the receiver alone, in the same run.
-- model figures come from the behavioural model, in `signoff sim signoff/babrix.toml model --corner
-  tt,ss_hot,ss_cold,ff_cold --samples 0` on the tree committed as af61656.
+  extraction (parallel fingers merged) and the other blocks as schematics.
+- schematic figures simulate the receiver alone.
+- model figures come from the behavioural model, run by the model bench at each corner.
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | unit | source |
 |---|---|---|---|---|---|---|

@@ -44,21 +44,21 @@ current). Drain efficiency is the fundamental load power over that sum, as the b
 | imbalance | benches/drains.sp with loaded_runs = 0 | open-circuit drains with the kit's mismatch on, seeds 1 to 20 as in signoff's mismatch samples, against the nominal run |
 | noise | benches/noise.sp | each stage's own noise from .noise, referred to the core input through the edge slopes of a transient |
 
-The open-circuit lag of branch A is 33.6 ps at tt, against the 15.0 ps skew that the null bench
-measures at phi = 0 with the network in place. The difference is the edge shift. At phi = 0 the
-branch currents are in quadrature with the drains, so branch A's current aids both of its edges,
-which move 3 to 6 ps early, and branch B's current opposes its edges, which move 2.5 to 5.5 ps late.
-A first model without the shift tables put the typical null at 31 dB against the transistors' 47 dB
-and the output at phi = 6.6 degrees 1.4 dB low, while agreeing within 0.07 dB at phi_c, where the
-branch loads are real and the currents at the edges small. With the shift tables the null comes out
-at 45.1 dB.
+In the drain deck's open-circuit run at tt branch A lags by 33.6 ps, against the 15.0 ps that the
+null bench measures between the drains at phi = 0 with the network in place. The difference is the
+edge shift. At phi = 0 the branch currents are in quadrature with the drains, so branch A's current
+aids both of its edges and branch B's current opposes its edges, and the model's solved shifts at tt
+move branch A's edges 3 to 6 ps early and branch B's 2.5 to 5.5 ps late. The same model with its
+shift tables set to zero, on the same block runs at tt, puts the null at 31 dB against the
+transistors' 47 dB and the output at phi = 6.6 degrees 1.4 dB low, while it agrees within 0.03 dB at
+phi_c, where the branch loads are real and the currents at the edges small. With the shift tables
+the null comes out at 45.1 dB.
 
 ## Agreement with the transistors
 
-The model's figures are from `signoff sim signoff/babrix.toml model --corner tt,ss_hot,ss_cold,ff_cold
---samples 0` on the tree committed as af61656. The transistor figures are from the whole-amplifier
-benches of `signoff run signoff/babrix.toml` on commit 1d174e2, whose circuits are the same. The
-table below is an excerpt of what `scripts/datasheet_plots.py --table` prints from both runs' folders.
+The figures below are from `.ci/run` in a fresh clone of commit 93ae3d1, whose `signoff run
+signoff/babrix.toml` ran the model bench and the transistor benches at every corner. The table is an
+excerpt of what `scripts/datasheet_plots.py --table` prints from that run's folders.
 
 | corner | phi (deg) | output power, transistors (dBm) | model (dBm) | drain efficiency, transistors (%) | model (%) | AM-PM, transistors (deg) | model (deg) |
 |---|---|---|---|---|---|---|---|
