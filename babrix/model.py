@@ -99,7 +99,6 @@ class Amplifier:
     network: Network
     branch_a: Branch
     branch_b: Branch
-    vddpa: float
     switching_w: float
 
     def operate(self, phi_deg, imbalance=Imbalance()):
@@ -137,10 +136,6 @@ class Amplifier:
     def table(self, phis_deg, imbalance=Imbalance()):
         """Output fundamental phasor at each phi: AM-AM is its magnitude, AM-PM its phase."""
         return np.array([self.operate(phi, imbalance).fundamental for phi in phis_deg])
-
-
-def dbm(power_w):
-    return 10 * math.log10(power_w / 1e-3)
 
 
 def null_db(amplifier, imbalance=Imbalance()):

@@ -43,8 +43,8 @@ def build(header, netlist, folder, plan, vddpa):
     log = simulate.run(BENCHES / "drains.sp", folder / "drains", header, netlist)
     simulate.figures(log, ["samples"], "drains")
     branch_a, branch_b, open_window = model.read_branches(folder / "drains", f0, measured, switch, network.harmonics)
-    amplifier = model.Amplifier(network, branch_a, branch_b, vddpa, model.switching_power(open_window, vddpa))
-    return amplifier, switch, open_window
+    amplifier = model.Amplifier(network, branch_a, branch_b, model.switching_power(open_window, vddpa))
+    return amplifier, open_window
 
 
 def mismatch(header, netlist, folder, plan, nominal_window):
@@ -78,7 +78,7 @@ def figures(environment=os.environ):
         raise model.ModelError("SIGNOFF_VDDPA is missing or not a number") from None
     phi_c = plan["phi_c"]
 
-    amplifier, switch, open_window = build(header, netlist, folder, plan, vddpa)
+    amplifier, open_window = build(header, netlist, folder, plan, vddpa)
     imbalances = mismatch(header, netlist, folder, plan, open_window)
     noise_log = simulate.run(BENCHES / "noise.sp", folder / "noise", header, netlist)
     noise_figures = noise.estimate(simulate.figures(noise_log, noise.PRINTED, "noise"), plan["f0"], phi_c)
@@ -87,12 +87,14 @@ def figures(environment=os.environ):
     # model against transistors at phi_c
     phic = amplifier.operate(phi_c)
     peak = amplifier.operate(90.0)
-    pout_phic = model.dbm(phic.load_w)
+    pout_phic = spectrum.dbm(phic.load_w)
 
     # AM-AM and AM-PM, nominal and with the worst mismatch sample's imbalance
-    worst_seed = min(imbalances, key=lambda seed: model.null_db(amplifier, imbalances[seed]))
+    nulls = {seed: model.null_db(amplifier, imbalance) for seed, imbalance in imbalances.items()}
+    worst_seed = min(nulls, key=nulls.get)
     worst = imbalances[worst_seed]
-    table = amplifier.table(PHIS_DEG)
+    points = [amplifier.operate(phi) for phi in PHIS_DEG]
+    table = np.array([point.fundamental for point in points])
     table_imbalance = amplifier.table(PHIS_DEG, worst)
     am_pm = np.degrees(np.angle(table / table[-1]))
 
@@ -105,7 +107,7 @@ def figures(environment=os.environ):
         "pout_phic_error_db": abs(pout_phic - transistors["pout_dbm"]),
         "de_phic_pct": 100 * phic.drain_efficiency,
         "de_phic_transistor_pct": transistors["de_pct"],
-        "pout_90_dbm": model.dbm(peak.load_w),
+        "pout_90_dbm": spectrum.dbm(peak.load_w),
         "de_90_pct": 100 * peak.drain_efficiency,
         "null_db": model.null_db(amplifier),
         "am_pm_phic_deg": float(np.interp(phi_c, PHIS_DEG, am_pm)),
@@ -115,7 +117,7 @@ def figures(environment=os.environ):
         "switching_mw": amplifier.switching_w / 1e-3,
         "imbalance_gain_db": worst.gain_db,
         "imbalance_phase_deg": worst.phase_deg,
-        "null_mismatch_db": model.null_db(amplifier, worst),
+        "null_mismatch_db": nulls[worst_seed],
         "evm_before_pct": linearity["evm_pct_plain"],
         "evm_pct": linearity["evm_pct_predistorted"],
         "acpr_before_dbc": linearity["acpr_dbc_plain"],
@@ -134,9 +136,8 @@ def figures(environment=os.environ):
         "phi_deg": PHIS_DEG.tolist(),
         "output_v": {"real": table.real.tolist(), "imag": table.imag.tolist()},
         "output_imbalance_v": {"real": table_imbalance.real.tolist(), "imag": table_imbalance.imag.tolist()},
-        "drain_efficiency": [amplifier.operate(phi).drain_efficiency for phi in PHIS_DEG],
+        "drain_efficiency": [point.drain_efficiency for point in points],
         "imbalance": {"seed": worst_seed, "gain_db": worst.gain_db, "phase_deg": worst.phase_deg},
-        "spectrum": linearity.get("spectrum", {}),
         "figures": values,
     }
     (folder / "model.json").write_text(json.dumps(record))

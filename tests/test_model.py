@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from babrix import model, model_bench, simulate
+from babrix import model, model_bench, simulate, spectrum
 from conftest import sample_times, write_wrdata
 
 F0 = 900e6
@@ -28,7 +28,7 @@ def lossless_network():
 
 
 def amplifier(network=None, branch_a=None, branch_b=None):
-    return model.Amplifier(network or lossless_network(), branch_a or square_branch(), branch_b or square_branch(), VDDPA, 1e-3)
+    return model.Amplifier(network or lossless_network(), branch_a or square_branch(), branch_b or square_branch(), 1e-3)
 
 
 def law_w(phi_deg):
@@ -141,7 +141,7 @@ def test_capacitance_corners_move_the_output_at_phi_c():
     def pout_dbm(cap_scale):
         l_ra, c_ra, l_m, l_rb, c_b = component_network(cap_scale)
         network = model.Network(F0, HARMONICS, l_ra + c_ra + l_m, l_rb + c_b, LOAD)
-        return model.dbm(amplifier(network, square_branch(1.1), square_branch(1.1)).operate(PHI_C).load_w)
+        return spectrum.dbm(amplifier(network, square_branch(1.1), square_branch(1.1)).operate(PHI_C).load_w)
 
     nominal = pout_dbm(1.0)
     assert abs(pout_dbm(1.115) - nominal) > 0.05
@@ -285,7 +285,6 @@ def test_edge_pulses_rebuild_the_drain_harmonics(tmp_path):
     write_drains(tmp_path)
     branch_a, _, window = model.read_branches(tmp_path, F0, 10, SWITCH, HARMONICS)
     rebuilt = branch_a.source(HARMONICS, 0.0)
-    from babrix import spectrum
     measured = np.array([spectrum.phasor(window, "v(out_a)", int(k)) for k in HARMONICS])
     assert np.max(np.abs(rebuilt - measured)) < 1e-9
 
