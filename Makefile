@@ -6,7 +6,7 @@ CROSSINGS = tt,ss_hot,ss_cold,ff_cold,ss_cold_198,ff_hot_162_lowrc,ff_hot_162_hi
 
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: setup test sim layout extract signoff crossings package rc picture plots
+.PHONY: setup test sim layout extract signoff lumped crossings package rc picture plots
 
 # python environment, with the klayout module for the layout script
 setup: .venv/installed
@@ -24,28 +24,45 @@ test: setup
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
 
-# the drawn core, and its C-only extraction with parallel fingers merged
+# the drawn blocks
 layout:
 	python3 layout/babrix_core.py build/gds/babrix_core.gds
+	python3 layout/babrix_decap.py build/gds/babrix_decap.gds
 
+# The core's C-only extraction with parallel fingers merged, which signoff/babrix.toml simulates, and its
+# RC extraction, from which each switch's strap resistance is lumped into a copy of the merged netlist;
+# the decoupling array's RC extraction, merged with its series resistance lumped; the loop inductance
+# estimate. The strap script reads Magic's node positions from signoff's extraction folder.
 extract: layout
 	signoff extract signoff/babrix_core.toml babrix_core
 	python3 -m babrix.extraction build/extracted/babrix_core.spice build/merged/babrix_core.spice
+	signoff extract signoff/babrix_core_rc.toml babrix_core
+	mkdir -p build/rc
+	cp build/extracted/babrix_core.spice build/rc/babrix_core.spice
+	cp build/signoff/babrix_core_rc.extract.babrix_core/cells/babrix_core/rc/flat.res.ext build/rc/babrix_core.res.ext
+	python3 scripts/strap_resistance.py build/rc/babrix_core.spice --places build/rc/babrix_core.res.ext \
+		--regions build/gds/babrix_core.regions.json \
+		--lump build/merged/babrix_core.spice build/merged/babrix_core_lumped.spice | tee build/rc/straps.txt
+	signoff extract signoff/babrix_decap.toml babrix_decap
+	python3 -m babrix.extraction build/extracted/babrix_decap.spice build/merged/babrix_decap.spice \
+		--cell babrix_decap --nets supply --lump supply vss
+	python3 scripts/loop_inductance.py build/gds/babrix_core.gds build/gds/babrix_decap.gds --out build/loop/loop.spice
 
 # the whole sign-off, every configuration in signoff/
 signoff: setup extract
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || status=1; done; exit $$status
 
-# the RC extraction of the core, its strap resistance, and the peak, null and phic benches on it, outside CI
+# every bench of the whole amplifier on the merged netlist with the straps lumped, outside CI
+LUMPED = signoff sim signoff/babrix.toml -j $(JOBS) -D core_netlist=build/merged/babrix_core_lumped.spice
+lumped: extract
+	mkdir -p build/lumped
+	$(LUMPED) peak phic null am law sweep model package_peak package_null --samples 0 --out build/lumped/corners | tee build/lumped/corners.txt
+	$(LUMPED) null --corner tt --samples 20 --out build/lumped/mismatch | tee build/lumped/mismatch.txt
+
+# the peak, null and phic benches on Magic's RC netlist of the core, outside CI
 # Magic's per-finger RC netlist makes each whole-amplifier run take about an hour on one core, so the
 # runs settle for 15 cycles, which the bench's settling check still holds to 0.05 dB.
-rc: layout
-	signoff extract extra/core_rc.toml babrix_core
-	mkdir -p build/rc
-	cp build/extracted/babrix_core.spice build/rc/babrix_core.spice
-	$(MAKE) extract
-	python3 scripts/strap_resistance.py build/rc/babrix_core.spice --lump build/merged/babrix_core.spice build/rc/lumped.spice | tee build/rc/straps.txt
-	signoff sim signoff/babrix.toml peak phic null --corner tt,ss_hot,ff_cold --samples 0 -j $(JOBS) -D core_netlist=build/rc/lumped.spice --out build/rc/lumped | tee build/rc/lumped.txt
+rc: extract
 	signoff sim extra/rc.toml peak null phic --corner tt --samples 0 -j 3 --at settle_cycles=15 -D core_netlist=build/rc/babrix_core.spice --out build/rc/sim | tee build/rc/sim.txt
 
 # the layout picture of the README
@@ -62,16 +79,7 @@ crossings:
 	mkdir -p build
 	signoff sim extra/crossings.toml rx_loop rx_startup peak phic null am --corner $(CROSSINGS) --samples 0 -j $(JOBS) | tee build/crossings.txt
 
-# supply package study, outside CI
-# The package's supply resonance rings for longer than the usual 30 cycles, so every run settles for
-# 100. Runs that fail their checks are part of the study, and tee keeps make going.
-PACKAGE = signoff sim extra/package.toml package_peak package_null -j $(JOBS) --at settle_cycles=100
+# the package benches with a shorter vss bond, outside CI
 package:
 	mkdir -p build/package
-	signoff sim extra/package.toml peak null -j $(JOBS) --at settle_cycles=100 --corner tt,ss_hot,ff_cold --samples 0 --out build/package/ideal | tee build/package/ideal.txt
-	$(PACKAGE) --corner tt --at decoupling=0,30p,50p,100p,300p,1n,3n --out build/package/sweep | tee build/package/sweep.txt
-	$(PACKAGE) --corner ss_hot,ff_cold --at decoupling=300p --out build/package/corners | tee build/package/corners.txt
-	$(PACKAGE) --corner tt --at decoupling=300p --at decoupling_esr=0.3,1 --out build/package/esr | tee build/package/esr.txt
-	$(PACKAGE) --corner tt --at decoupling=300p --at decoupling_esl=10p,20p,50p,100p --out build/package/loop | tee build/package/loop.txt
-	$(PACKAGE) --corner tt --at decoupling=300p --at decoupling_vdd=30p,100p --out build/package/vdd | tee build/package/vdd.txt
-	signoff sim extra/package.toml package_peak -j $(JOBS) --at settle_cycles=100 --corner ss_hot --at decoupling=300p,3n --at bond_l_vss=1n,0.5n,0.25n --out build/package/ground | tee build/package/ground.txt
+	signoff sim signoff/babrix.toml package_peak -j $(JOBS) --samples 0 --corner ss_hot,ff_cold --at bond_l_vss=1n,0.5n,0.25n --out build/package/ground | tee build/package/ground.txt

@@ -1,9 +1,17 @@
-"""C-only extraction of a drawn block with its parallel fingers merged.
+"""Extraction of a drawn block with its parallel devices merged.
 
 Magic writes one device per finger, which makes a whole-amplifier run about a hundred times slower.
 Fingers that share model, length, finger width, gate, bulk and the pair of source and drain nets are
-one device, written back as parts of at most 1 mm (the widest that the kit's model bins take). The
-wiring capacitors are kept as Magic wrote them.
+one device, written back as parts of at most 1 mm (the widest that the kit's model bins take). MIM
+units of one size between the same plates are one instance with m. The wiring capacitors are kept as
+Magic wrote them.
+
+From an RC extraction (--lump), the devices are merged on their nets and each port's series
+resistance is lumped between the port and the fingers, as the mean voltage of the fingers' terminals
+when 1 A leaves them evenly and returns at the port (babrix.straps). The MIM units stay on the ports,
+because their plates lie on the planes while each gate is reached through its poly, and one resistance
+shared by both would overstate the array's series resistance. The wiring capacitors are then summed
+between each pair of nets.
 """
 
 import argparse
@@ -13,7 +21,10 @@ import re
 import sys
 from pathlib import Path
 
+from babrix import straps
+
 WIDEST_PART_UM = 1000.0
+MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 JUNCTIONS = ("ad", "as", "pd", "ps")
@@ -52,12 +63,22 @@ class Device:
     perimeter: list = dataclasses.field(default_factory=lambda: [0.0, 0.0])
 
 
+@dataclasses.dataclass(frozen=True)
+class MimUnit:
+    top: str
+    bottom: str
+    model: str
+    w: float
+    l: float
+
+
 @dataclasses.dataclass
 class Netlist:
     name: str
     ports: list
     fingers: list
     capacitors: list
+    units: list = dataclasses.field(default_factory=list)
 
 
 def number(text, where):
@@ -83,8 +104,9 @@ def logical_lines(text):
     return lines
 
 
-def parse(text, cell):
-    name, ports, fingers, capacitors, ended = None, None, [], [], False
+def parse(text, cell, rc=False):
+    """The netlist's devices and capacitors; with rc, its resistors are allowed and left to babrix.straps."""
+    name, ports, fingers, capacitors, units, ended = None, None, [], [], [], False
     for line_number, line in logical_lines(text):
         where = f"line {line_number}"
         fields = line.split()
@@ -97,8 +119,12 @@ def parse(text, cell):
             ended = True
         elif name is None or ended:
             raise NetlistError(f"{where}: {line!r} lies outside the .subckt")
+        elif head.startswith("x") and len(fields) > 3 and fields[3] in MIM_MODELS:
+            units.append(mim_unit(fields, where))
         elif head.startswith("x"):
             fingers.append(finger(fields, where))
+        elif head.startswith("r") and rc:
+            continue
         elif head.startswith("c"):
             if len(fields) != 4:
                 raise NetlistError(f"{where}: a capacitor needs two nets and a value: {line!r}")
@@ -109,9 +135,9 @@ def parse(text, cell):
         raise NetlistError("no complete .subckt in the netlist")
     if name != cell:
         raise NetlistError(f"the netlist holds {name}, not {cell}")
-    if not fingers:
+    if not fingers and not units:
         raise NetlistError(f"{cell} has no devices")
-    return Netlist(name, ports, fingers, capacitors)
+    return Netlist(name, ports, fingers, capacitors, units)
 
 
 def finger(fields, where):
@@ -129,6 +155,19 @@ def finger(fields, where):
     drain, gate, source, bulk, model = fields[1:6]
     return Finger(drain, gate, source, bulk, model, values["w"], values["l"],
                   values["ad"], values["as"], values["pd"], values["ps"])
+
+
+def mim_unit(fields, where):
+    values = {}
+    for field in fields[4:]:
+        key, _, value = field.partition("=")
+        if not value:
+            raise NetlistError(f"{where}: {field!r} is no parameter")
+        values[key.lower()] = number(value, where)
+    missing = [key for key in ("w", "l") if key not in values]
+    if missing:
+        raise NetlistError(f"{where}: no {', '.join(missing)} on {fields[0]}")
+    return MimUnit(fields[1], fields[2], fields[3], values["w"], values["l"])
 
 
 def is_dummy(finger_):
@@ -153,6 +192,50 @@ def merge(fingers):
     return list(devices.values())
 
 
+def merge_units(units):
+    """Counts of MIM units alike in model, plates and size, in first-seen order."""
+    counts = {}
+    for unit in units:
+        counts[unit] = counts.get(unit, 0) + 1
+    return list(counts.items())
+
+
+def on_nets(netlist):
+    """The netlist with every RC node piece (NET__piece) on its net."""
+    base = straps.base
+    fingers = [dataclasses.replace(item, drain=base(item.drain), gate=base(item.gate), source=base(item.source),
+                                   bulk=base(item.bulk)) for item in netlist.fingers]
+    units = [dataclasses.replace(unit, top=base(unit.top), bottom=base(unit.bottom)) for unit in netlist.units]
+    capacitors = [(name, base(a), base(b), value) for name, a, b, value in netlist.capacitors]
+    return Netlist(netlist.name, netlist.ports, fingers, capacitors, units)
+
+
+def terminals(netlist, port):
+    """Nodes of a port's net where current enters the fingers: gates and channel ends.
+
+    A MOS capacitor's bulk is left out, because in inversion its charge comes through source and drain.
+    """
+    nodes = []
+    for item, on_net in zip(netlist.fingers, on_nets(netlist).fingers):
+        if not is_dummy(on_net):
+            nodes += [node for node in (item.drain, item.gate, item.source) if straps.base(node) == port]
+    return nodes
+
+
+def series_resistance(text, netlist, ports):
+    """Each port's series resistance in ohm, from the resistors of an RC extraction."""
+    resistors, _ = straps.read(text)
+    wired = {node for a, b, _ in resistors for node in (a, b)}
+    series = {}
+    for port in ports:
+        nodes = terminals(netlist, port)
+        stray = [node for node in nodes if node != port and node not in wired]
+        if stray:
+            raise NetlistError(f"terminal {stray[0]} of {port} is in no resistor")
+        series[port] = straps.spread(resistors, port, nodes)[0]
+    return series
+
+
 def parts(device):
     """Finger counts of the parts that a device is written as, none wider than WIDEST_PART_UM."""
     count = math.ceil(device.fingers * device.finger_w / WIDEST_PART_UM)
@@ -163,8 +246,23 @@ def net_capacitance(netlist, net):
     return sum(value for _, a, b, value in netlist.capacitors if net in (a, b) and a != b)
 
 
-def write(netlist, devices, source):
-    lines = [f"* {netlist.name}: Magic's C-only extraction with parallel fingers merged",
+def summed(capacitors):
+    """Wiring capacitance summed between each pair of nets, leaving out that within one net."""
+    totals = {}
+    for _, a, b, value in capacitors:
+        if a != b:
+            pair = tuple(sorted((a, b)))
+            totals[pair] = totals.get(pair, 0.0) + value
+    return [(f"cw{index}", a, b, value) for index, ((a, b), value) in enumerate(totals.items())]
+
+
+def write(netlist, devices, source, groups=(), series=None):
+    """The merged netlist; with series, the fingers and wiring sit on PORT_array behind each port's resistance."""
+    inner = {port: f"{port}_array" for port in series or {}}
+    net = lambda name: inner.get(name, name)
+    what = ("Magic's RC extraction with parallel devices merged and each port's series resistance lumped"
+            if series else "Magic's C-only extraction with parallel fingers merged")
+    lines = [f"* {netlist.name}: {what}",
              f"* generated by babrix.extraction from {source}; a build product, not edited by hand",
              f".subckt {netlist.name} {' '.join(netlist.ports)}"]
     for index, device in enumerate(devices):
@@ -172,22 +270,28 @@ def write(netlist, devices, source):
             share = fingers / device.fingers
             first, second = device.ends
             lines.append(
-                f"xm{index}_{part} {first} {device.gate} {second} {device.bulk} {device.model}"
+                f"xm{index}_{part} {net(first)} {net(device.gate)} {net(second)} {net(device.bulk)} {device.model}"
                 f" w={fingers * device.finger_w:.6g} l={device.l:.6g} nf={fingers}"
                 f" ad={device.area[0] * share:.6g} as={device.area[1] * share:.6g}"
                 f" pd={device.perimeter[0] * share:.6g} ps={device.perimeter[1] * share:.6g}")
-    for name, a, b, value in netlist.capacitors:
-        lines.append(f"{name} {a} {b} {value:.6g}")
+    for index, (unit, count) in enumerate(groups):
+        lines.append(f"xc{index} {unit.top} {unit.bottom} {unit.model} w={unit.w:.6g} l={unit.l:.6g} m={count}")
+    for name, a, b, value in summed(netlist.capacitors) if series else netlist.capacitors:
+        lines.append(f"{name} {net(a)} {net(b)} {value:.6g}")
+    for port, resistance in (series or {}).items():
+        lines.append(f"rseries_{port} {port} {net(port)} {resistance:.6g}")
     lines.append(f".ends {netlist.name}")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Merge the parallel fingers of Magic's extracted netlist.")
+    parser = argparse.ArgumentParser(description="Merge the parallel devices of Magic's extracted netlist.")
     parser.add_argument("netlist", type=Path, help="Magic's netlist, one device per finger")
     parser.add_argument("output", type=Path)
     parser.add_argument("--cell", default="babrix_core")
     parser.add_argument("--nets", nargs="*", default=["out_a", "out_b"], help="nets whose wiring capacitance is printed")
+    parser.add_argument("--lump", nargs="+", metavar="PORT",
+                        help="the netlist is an RC extraction: merge on nets and lump these ports' series resistance")
     args = parser.parse_args(argv)
     try:
         text = args.netlist.read_text()
@@ -195,19 +299,36 @@ def main(argv=None):
         print(f"extraction: {args.netlist}: can't read ({error.strerror})", file=sys.stderr)
         return 1
     try:
-        netlist = parse(text, args.cell)
+        netlist = parse(text, args.cell, rc=bool(args.lump))
+        series = None
+        if args.lump:
+            missing = [port for port in args.lump if port not in netlist.ports]
+            if missing:
+                raise NetlistError(f"no port {', '.join(missing)} on {args.cell}")
+            series = series_resistance(text, netlist, args.lump)
+            netlist = on_nets(netlist)
         devices = merge(netlist.fingers)
+        groups = merge_units(netlist.units)
         unknown = [net for net in args.nets if net not in netlist.ports and not any(net in (a, b) for _, a, b, _ in netlist.capacitors)]
         if unknown:
             raise NetlistError(f"no net {', '.join(unknown)} in {args.cell}")
-    except NetlistError as error:
+    except (NetlistError, straps.NetlistError) as error:
         print(f"extraction: {args.netlist}: {error}", file=sys.stderr)
         return 1
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    args.output.write_text(write(netlist, devices, args.netlist))
+    args.output.write_text(write(netlist, devices, args.netlist, groups, series))
     dummies = sum(1 for item in netlist.fingers if is_dummy(item))
-    print(f"{len(netlist.fingers)} fingers ({dummies} dummies left out) merged into {len(devices)} devices, "
-          f"{sum(len(parts(device)) for device in devices)} parts; {len(netlist.capacitors)} capacitors kept")
+    summary = (f"{len(netlist.fingers)} fingers ({dummies} dummies left out) merged into {len(devices)} devices, "
+               f"{sum(len(parts(device)) for device in devices)} parts")
+    if netlist.units:
+        summary += f"; {len(netlist.units)} MIM units merged into {len(groups)} instances"
+    if series:
+        summary += f"; {len(netlist.capacitors)} capacitors summed between nets"
+    else:
+        summary += f"; {len(netlist.capacitors)} capacitors kept"
+    print(summary)
+    for port, resistance in (series or {}).items():
+        print(f"{port}_series_ohm = {resistance:.4g}")
     for net in args.nets:
         print(f"{net}_wiring_fF = {net_capacitance(netlist, net) / 1e-15:.6g}")
     return 0

@@ -49,16 +49,21 @@ def spice_number(text):
     return float(match[1]) * SCALE.get(match[2], 1.0)
 
 
-def read_plan(path=PLAN):
+def read_params(path):
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise RunError(f"{path}: can't read ({error.strerror})") from None
-    plan = {}
+    params = {}
     for line in text.splitlines():
         if re.match(r"\s*\.param\s", line, re.I):
             for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
-                plan[name.lower()] = spice_number(value)
+                params[name.lower()] = spice_number(value)
+    return params
+
+
+def read_plan(path=PLAN):
+    plan = read_params(path)
     missing = [name for name in ("f0", "settle_cycles", "measure_cycles", "phi_c") if name not in plan]
     if missing:
         raise RunError(f"{path}: no .param {', '.join(missing)}")
@@ -325,15 +330,20 @@ def print_figures(values):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print(f"usage: python3 -m babrix.post BENCH (one of {', '.join(FIGURES)})", file=sys.stderr)
+    if not argv:
+        print(f"usage: python3 -m babrix.post BENCH [PLAN ...] (BENCH one of {', '.join(FIGURES)}; "
+              "each PLAN's .params override the timing plan's, as the deck that includes it after the plan)",
+              file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        values = figures(argv[0], Path(folder), run_plan(read_plan(), os.environ))
+        plan = read_plan()
+        for path in argv[1:]:
+            plan.update(read_params(path))
+        values = figures(argv[0], Path(folder), run_plan(plan, os.environ))
     except (RunError, spectrum.SpectrumError) as error:
         print(f"post {argv[0]}: {error}", file=sys.stderr)
         return 1

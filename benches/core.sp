@@ -13,7 +13,7 @@ rsource_a source in_a 50
 rsource_b source in_b 50
 xlag_a in_a drive_a vdd 0 babrix_lag
 xlag_b in_b drive_b vdd 0 babrix_lag
-xcore drive_a drive_b core_a core_b vdd vddpa 0 babrix_core
+xcore drive_a drive_b core_a core_b vdd vddpa vddpa 0 babrix_core
 
 * current probes between the core and its network, and the test currents
 vprobe_a out_a core_a 0

@@ -1,6 +1,7 @@
 babrix null bench through the package, phi = 0 and 90 degrees
 .include ../cells/babrix.spice
 .include plan.spice
+.include package_plan.spice
 .include package.spice
 
 .control

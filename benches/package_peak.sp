@@ -1,6 +1,7 @@
 babrix peak bench through the package, phi = 90 degrees
 .include ../cells/babrix.spice
 .include plan.spice
+.include package_plan.spice
 .include package.spice
 
 .control

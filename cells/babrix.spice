@@ -4,7 +4,10 @@
 .include babrix_lag.spice
 .include babrix_core.spice
 .include babrix_net.spice
-.subckt babrix in_a in_b out vdd vddpa vss
+.include babrix_decap.spice
+* loop_vddpa and loop_vdd are the estimated inductances of the loops from the core to each array,
+* which the package benches take from the drawn geometry; with ideal supplies they play no part
+.subckt babrix in_a in_b out vdd vddpa vss loop_vddpa=0 loop_vdd=0
 
 * branch a, +phi, the L_M path
 xrx_a in_a rx_a vdd vss babrix_rx
@@ -17,6 +20,13 @@ xrx_b in_b rx_b vdd vss babrix_rx
 xtaper_b rx_b taper_b vdd vss babrix_taper
 xlag_b taper_b drive_b vdd vss babrix_lag
 
-xcore drive_a drive_b out_a out_b vdd vddpa vss babrix_core
+* both branches' rails on vddpa, which is plain outphasing
+xcore drive_a drive_b out_a out_b vdd vddpa vddpa vss babrix_core
 xnet out_a out_b out vss babrix_net
+
+* on-die decoupling abutting the core, 300 pF or more on each supply
+lloop_pa vddpa decap_pa {loop_vddpa}
+xdecap_pa decap_pa vss babrix_decap
+lloop_dd vdd decap_dd {loop_vdd}
+xdecap_dd decap_dd vss babrix_decap
 .ends babrix

@@ -1,5 +1,5 @@
 * babrix_core: split final drivers and output inverters of both branches
-* each branch is four unit slices of 5 um fingers, drawn as a common-centroid array (ABBA over BAAB)
+* each branch is four unit slices of 5 um fingers, drawn as one common-centroid row (ABBAABBA)
 * junction areas and perimeters are those of the drawn fingers, summed as Magic extracts them
 
 * one slice of one branch
@@ -24,17 +24,18 @@ xmp out pg vddpa vddpa sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=120 ad=84 as=89 p
 xmn out ng vss vss sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44 ad=30.8 as=33.3 pd=232.32 ps=253.32
 .ends babrix_core_unit
 
-.subckt babrix_core in_a in_b out_a out_b vdd vddpa vss
+* each branch's output pmos on its own rail, so that the supply switching mode can move one branch alone
+.subckt babrix_core in_a in_b out_a out_b vdd vddpa_a vddpa_b vss
 
 * branch a
-xunit_a1 in_a out_a pg_a ng_a vdd vddpa vss babrix_core_unit
-xunit_a2 in_a out_a pg_a ng_a vdd vddpa vss babrix_core_unit
-xunit_a3 in_a out_a pg_a ng_a vdd vddpa vss babrix_core_unit
-xunit_a4 in_a out_a pg_a ng_a vdd vddpa vss babrix_core_unit
+xunit_a1 in_a out_a pg_a ng_a vdd vddpa_a vss babrix_core_unit
+xunit_a2 in_a out_a pg_a ng_a vdd vddpa_a vss babrix_core_unit
+xunit_a3 in_a out_a pg_a ng_a vdd vddpa_a vss babrix_core_unit
+xunit_a4 in_a out_a pg_a ng_a vdd vddpa_a vss babrix_core_unit
 
 * branch b
-xunit_b1 in_b out_b pg_b ng_b vdd vddpa vss babrix_core_unit
-xunit_b2 in_b out_b pg_b ng_b vdd vddpa vss babrix_core_unit
-xunit_b3 in_b out_b pg_b ng_b vdd vddpa vss babrix_core_unit
-xunit_b4 in_b out_b pg_b ng_b vdd vddpa vss babrix_core_unit
+xunit_b1 in_b out_b pg_b ng_b vdd vddpa_b vss babrix_core_unit
+xunit_b2 in_b out_b pg_b ng_b vdd vddpa_b vss babrix_core_unit
+xunit_b3 in_b out_b pg_b ng_b vdd vddpa_b vss babrix_core_unit
+xunit_b4 in_b out_b pg_b ng_b vdd vddpa_b vss babrix_core_unit
 .ends babrix_core

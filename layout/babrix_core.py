@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Draws babrix_core: both branches' split final drivers and output inverters as one common-centroid
-array of unit slices, ABBA over BAAB, with dummy columns, guard rings and top-metal straps."""
+row of unit slices, ABBAABBA, with dummy columns, guard rings and stacked top-metal plates."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -13,12 +14,13 @@ LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
 }
-LABELS = {"met2": (69, 5), "met4": (71, 5), "met5": (72, 5)}
-PINS = {"met2": (69, 16), "met4": (71, 16), "met5": (72, 16)}
+LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PINS = {"met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 
-# cut size and spacing, nm
+# cut size and spacing, and the least enclosure of the metal below and above, nm
 CUTS = {"licon": (170, 170), "mcon": (170, 190), "via1": (150, 170), "via2": (200, 200),
         "via3": (200, 200), "via4": (800, 800)}
+ENCLOSURE = {"via2": (85, 85), "via3": (90, 90), "via4": (190, 310)}
 
 # one unit slice in fingers of 5 um, as in babrix_core_unit of the schematic
 FINGER = 5000
@@ -29,40 +31,56 @@ PGP, PGN, NGN, NGP = 20, 10, 6, 6
 DUMMY_FINGERS = 6
 GAP = 1250
 
-# common-centroid placement, top row first
-ARRAY = ("ABBA", "BAAB")
+# common-centroid placement of the slices, west to east
+ARRAY = "ABBAABBA"
 
 # row frame, nm from the bottom of a row's diffusion
 SOURCE_BUS = (300, 2350)
 DRAIN_BUS = (2650, 4700)
-SUPPLY_BAR = (100, 2800)
-OUT_BAR = (3600, 5500)
-OUT_FINGER = (3300, 5800)
 ROW_PITCH = 6000
-STRAP = 500
-STRAP_PITCH = 1290
 
-# unit frame: rows and rings from the unit's bottom edge, which faces the centre channel
-ROWS = {"driver": 1320, "mn0": 9270, "mn1": 15270, "mp0": 22840, "mp1": 28840, "mp2": 34840, "mp3": 40840}
-OUT_ROWS = ("mn0", "mn1", "mp0", "mp1", "mp2", "mp3")
-RINGS = {"driver": ("n", 380, 7540), "nmos": ("p", 7950, 21590), "mp": ("n", 21900, 47160)}
-WELLS = {"driver": (200, 7720), "mp": (21720, 47340)}
+# unit frame, south to north: the driver row, the output pmos rows in the vddpa well, the nmos rows
+MP_BASE = 10110
+MP_RING = (MP_BASE - 940, MP_BASE + (len(MP_ROWS) - 1) * ROW_PITCH + 5500 + 820)
+MN_RING = (MP_RING[1] + 310, MP_RING[1] + 310 + 1320 + ROW_PITCH + 6320)
+MN_BASE = MN_RING[0] + 1320
+ROWS = {"driver": 1320, **{f"mp{k}": MP_BASE + k * ROW_PITCH for k in range(len(MP_ROWS))},
+        "mn0": MN_BASE, "mn1": MN_BASE + ROW_PITCH}
+RINGS = {"driver": ("n", 380, 7540), "mp": ("n", *MP_RING), "nmos": ("p", *MN_RING)}
+WELLS = {"driver": (200, 7720), "mp": (MP_RING[0] - 180, MP_RING[1] + 180)}
+OUT_ROWS = tuple(f"mp{k}" for k in range(len(MP_ROWS))) + ("mn0", "mn1")
 RING = 410
 RING_CLEARANCE = 650
 WIRE = 500
+UNIT_TOP = MN_RING[1]
 
-# centre channel between the rows: a copy of each signal bus for either row, vdd in the middle
+# via stacks from the drain buses up to the output plate: islands as long as two via4 cuts need,
+# spaced so that the supply plates keep about half their width between the holes
+ISLAND = 2800
+ISLAND_PITCH = 6450
+STACK = (DRAIN_BUS[0] + 550, DRAIN_BUS[1])
+PLATE_SPACE = 400
+MET5_SPACE = 1600
+
+# north of the array: each column's supply plates turn into the spines, vss on met3 under vddpa_a on
+# met4 under vddpa_b on met5; branch B's plates step up to met5 in the gap before the spines
+GAP_NORTH = (UNIT_TOP + 400, UNIT_TOP + 3600)
+SPINE_NORTH = 14000
+
+# south of the array: the signal channel, then out_a's spine and out_b's below it on met5; each
+# column's output reaches them on two met5 stripes, and branch B's cross under out_a's spine on met4
+# bridges
 SIGNALS = ("in_a", "in_b", "ng_a", "ng_b", "pg_a", "pg_b")
 BUS = 400
 BUS_PITCH = 700
-VDD_BUS = (4800, 6000)
-CHANNEL = 10800
+CHANNEL = 5020
+STEP_SOUTH = (-3420, -200)
+SPINE_SOUTH = 9000
+BRIDGE = 12000
+STRIPE = 4000
 
-# straps at the array's sides: the output spines outermost on met5, the supply spines inside them on
-# met4, side by side so that no output metal lies over supply metal
-SPINE = 10000
-SPINE_GAP = 400
-FINGER_GAP = 1600
+# the vdd array abuts the west edge, where only vdd (met4) and vss (met3) may reach it
+WEST = MET5_SPACE
 
 
 class Drawing:
@@ -73,6 +91,9 @@ class Drawing:
 
     def box(self, cell, layer, x0, y0, x1, y1):
         cell.shapes(self.index[layer]).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def region(self, cell, layer, region):
+        cell.shapes(self.index[layer]).insert(region)
 
     def cuts(self, cell, layer, x0, y0, x1, y1):
         """As many cuts as fit in a box, centred on the 5 nm grid."""
@@ -88,10 +109,14 @@ class Drawing:
                 x, y = left + i * (size + space), bottom + j * (size + space)
                 self.box(cell, layer, x, y, x + size, y + size)
 
+    def via(self, cell, layer, x0, y0, x1, y1, margin=None):
+        """Cuts of one via layer inside the overlap of the metals below and above, drawn on the box."""
+        margin = max(ENCLOSURE[layer]) if margin is None else margin
+        self.cuts(cell, layer, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+
     def label(self, cell, layer, text, x0, y0, x1, y1):
         self.box(cell, layer, x0, y0, x1, y1)
-        pin = self.layout.layer(*PINS[layer])
-        cell.shapes(pin).insert(db.Box(x0, y0, x1, y1))
+        cell.shapes(self.layout.layer(*PINS[layer])).insert(db.Box(x0, y0, x1, y1))
         for spec in (LABELS[layer], PINS[layer]):
             cell.shapes(self.layout.layer(*spec)).insert(db.Text(text, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
 
@@ -168,15 +193,8 @@ def ring(drawing, cell, kind, x0, y0, x1, y1):
         drawing.box(cell, "met1", cx0 - 60, cy0 + 20, cx1 + 60, cy1 - 20)
 
 
-def stack(drawing, cell, x, y, top):
-    """Via stack from met1 up to the given metal, centred on a point."""
-    pads = [("via1", 75), ("met2", 160), ("via2", 100), ("met3", 200), ("via3", 100), ("met4", 300)]
-    for layer, half in pads[: {"met2": 2, "met3": 4, "met4": 6}[top]]:
-        drawing.box(cell, layer, x - half, y - half, x + half, y + half)
-
-
 class Unit:
-    """One slice of one branch (or a dummy column), drawn for the top row and mirrored for the bottom."""
+    """One slice of one branch, or a dummy column with every device tied to its supply."""
 
     def __init__(self, drawing, name, dummy=False):
         self.drawing = drawing
@@ -190,17 +208,20 @@ class Unit:
             self.clearance = RING_CLEARANCE
             self.devices = {
                 "driver": [("p", NGP, 0, "top"), ("p", PGP, NGP * PITCH + GAP, "top")],
+                **{f"mp{k}": [("p", fingers, 0, "top")] for k, fingers in enumerate(MP_ROWS)},
                 "mn0": [("n", NGN, 0, "bottom"), ("n", MN_ROWS[0], NGN * PITCH + GAP, "top")],
                 "mn1": [("n", MN_ROWS[1], 0, "top"), ("n", PGN, MN_ROWS[1] * PITCH + GAP, "top")],
-                **{f"mp{k}": [("p", fingers, 0, "top")] for k, fingers in enumerate(MP_ROWS)},
             }
             self.origin = 3240
         self.content = max(x + fingers * PITCH for devices in self.devices.values() for _, fingers, x, _ in devices)
         self.ring_x = (self.origin - self.clearance - RING, self.origin + self.content + self.clearance + RING)
         well_right = self.ring_x[1] + 180
         self.width = well_right + (300 if dummy else 300 + 2 * WIRE + 900 + 300)
-        self.wires = {("left", "in"): 450, ("left", "ng"): 1350,
+        self.wires = {("left", "in"): 450, ("left", "ng"): 1250,
                       ("right", "pg"): well_right + 300, ("right", "in"): well_right + 1200}
+        # the output device of each output row: the only one in a pmos row, the wider one in an nmos row
+        self.outputs = {row: (1 if row == "mn0" else 0) for row in OUT_ROWS}
+        self.stacks = {"out": [], "supply": [], "vss": [], "vdd": []}
         self.draw()
 
     def x(self, relative):
@@ -223,67 +244,76 @@ class Unit:
             drawing.box(cell, "nwell", self.ring_x[0] - 180, y0, self.ring_x[1] + 180, y1)
         for kind, y0, y1 in RINGS.values():
             ring(drawing, cell, kind, self.ring_x[0], y0, self.ring_x[1], y1)
-        self.supply_bars()
-        self.straps()
+        self.plates()
         if not self.dummy:
             self.gates_and_drivers()
 
-    def supply_bars(self):
-        drawing, cell = self.drawing, self.cell
-        ring_centres = (self.ring_x[0] + RING // 2, self.ring_x[1] - RING // 2)
-        for row in OUT_ROWS:
-            y0, y1 = ROWS[row] + SUPPLY_BAR[0], ROWS[row] + SUPPLY_BAR[1]
-            drawing.box(cell, "met4", 0, y0, self.width, y1)
-            # clear of the driver drain buses that leave across the ring above
-            for x in ring_centres:
-                drawing.box(cell, "met2", x - 160, y0 + 400, x + 160, y0 + 2200)
-                drawing.cuts(cell, "via1", x - 75, y0 + 485, x + 75, y0 + 2115)
-                drawing.box(cell, "met3", x - 200, y0 + 400, x + 200, y0 + 2200)
-                drawing.cuts(cell, "via2", x - 100, y0 + 485, x + 100, y0 + 2115)
-                drawing.cuts(cell, "via3", x - 100, y0 + 490, x + 100, y0 + 2110)
+    def islands(self, row, index):
+        """x spans of the via stacks along one device's drain bus."""
+        x0, x1 = self.span(row, index)
+        count = max(1, (x1 - x0 - ISLAND) // ISLAND_PITCH + 1)
+        left = x0 + (x1 - x0 - ISLAND - (count - 1) * ISLAND_PITCH) // 10 * 5
+        return [(left + k * ISLAND_PITCH, left + k * ISLAND_PITCH + ISLAND) for k in range(count)]
 
-    def straps(self):
-        """met3 risers join every out drain bus to the out bars; source straps sit between them."""
+    def plates(self):
+        """Source buses to their supply plates, drain buses through islands up to the output plate.
+
+        Over the pmos rows the branch's vddpa runs on met3, so that the output plate on met5 sees it
+        across two dielectrics; north of them it steps up to met4, over vss on met3.
+        """
         drawing, cell = self.drawing, self.cell
-        risers = list(range(self.x(430), self.x(self.content), 2 * STRAP_PITCH))
-        self.out_bars = {}
-        if not self.dummy:
-            bottom = ROWS["mn0"] + DRAIN_BUS[0]
-            top = ROWS[OUT_ROWS[-1]] + OUT_BAR[1]
-            for x in risers:
-                drawing.box(cell, "met3", x - STRAP // 2, bottom, x + STRAP // 2, top)
-            outs = {"mn0": [1], "mn1": [0], "mp0": [0], "mp1": [0], "mp2": [0], "mp3": [0]}
-            for row, indices in outs.items():
-                y = ROWS[row]
-                spans = [self.span(row, index) for index in indices]
-                for x in risers:
-                    if any(x0 + 40 <= x - STRAP // 2 and x + STRAP // 2 <= x1 - 40 for x0, x1 in spans):
-                        drawing.cuts(cell, "via2", x - STRAP // 2 + 65, y + DRAIN_BUS[0] + 85, x + STRAP // 2 - 65, y + DRAIN_BUS[1] - 85)
-                    drawing.cuts(cell, "via3", x - STRAP // 2 + 90, y + OUT_BAR[0] + 65, x + STRAP // 2 - 90, y + OUT_BAR[1] - 90)
-                left, right = risers[0] - STRAP // 2 - 100, risers[-1] + STRAP // 2 + 100
-                drawing.box(cell, "met4", left, y + OUT_BAR[0], right, y + OUT_BAR[1])
-                self.out_bars[row] = (left, y + OUT_BAR[0], right, y + OUT_BAR[1])
+        left, right = self.ring_x
+        top_row = ROWS[f"mp{len(MP_ROWS) - 1}"]
+        rail3 = db.Region(db.Box(left, MP_RING[0], right, MP_RING[1]))
+        rail4 = db.Region(db.Box(left, top_row + SOURCE_BUS[0], right, GAP_NORTH[1]))
+        ground = db.Region(db.Box(left, MN_RING[0] + 100, right, GAP_NORTH[1]))
+        holes3, holes4 = db.Region(), db.Region()
 
         for row, devices in self.devices.items():
-            y = ROWS[row]
-            for index in range(len(devices)):
+            for index, (kind, *_) in enumerate(devices):
                 x0, x1 = self.span(row, index)
-                for x in risers:
-                    x += STRAP_PITCH
-                    if not (x0 <= x - STRAP // 2 and x + STRAP // 2 <= x1):
-                        continue
-                    drawing.cuts(cell, "via2", x - STRAP // 2 + 65, y + SOURCE_BUS[0] + 85, x + STRAP // 2 - 65, y + SOURCE_BUS[1] - 85)
-                    if row == "driver":
-                        # down to the centre channel's vdd bus, picking up the driver well's ring on the way
-                        drawing.box(cell, "met3", x - STRAP // 2, -VDD_BUS[1] + 100, x + STRAP // 2, y + SOURCE_BUS[1])
-                        drawing.cuts(cell, "via2", x - STRAP // 2 + 65, -VDD_BUS[1] + 100, x + STRAP // 2 - 65, -VDD_BUS[0] - 100)
-                        ring_y = RINGS["driver"][1] + RING // 2
-                        drawing.box(cell, "met2", x - STRAP // 2, ring_y - 160, x + STRAP // 2, ring_y + 160)
-                        drawing.cuts(cell, "via1", x - STRAP // 2 + 85, ring_y - 75, x + STRAP // 2 - 85, ring_y + 75)
-                        drawing.cuts(cell, "via2", x - STRAP // 2 + 65, ring_y - 100, x + STRAP // 2 - 65, ring_y + 100)
-                    else:
-                        drawing.box(cell, "met3", x - STRAP // 2, y + SOURCE_BUS[0], x + STRAP // 2, y + SUPPLY_BAR[1] - 100)
-                        drawing.cuts(cell, "via3", x - STRAP // 2 + 90, y + SOURCE_BUS[0] + 90, x + STRAP // 2 - 90, y + SUPPLY_BAR[1] - 165)
+                source = (x0, ROWS[row] + SOURCE_BUS[0], x1, ROWS[row] + SOURCE_BUS[1])
+                if row == "driver":
+                    # vdd on a met3 strip up to the band over the driver row
+                    self.stacks["vdd"].append(source)
+                    drawing.box(cell, "met3", *source)
+                    drawing.via(cell, "via3", *source)
+                else:
+                    self.stacks["supply" if kind == "p" else "vss"].append(source)
+                drawing.via(cell, "via2", *source)
+                if self.dummy or row not in OUT_ROWS or index != self.outputs[row]:
+                    continue
+                y0, y1 = ROWS[row] + STACK[0], ROWS[row] + STACK[1]
+                for x0, x1 in self.islands(row, index):
+                    self.stacks["out"].append((x0, y0, x1, y1))
+                    drawing.box(cell, "met3", x0, y0, x1, y1)
+                    drawing.via(cell, "via2", x0, y0, x1, y1)
+                    drawing.via(cell, "via3", x0, y0, x1, y1)
+                    drawing.box(cell, "met4", x0, y0, x1, y1)
+                    drawing.via(cell, "via4", x0, y0, x1, y1, margin=190)
+                    holes3.insert(db.Box(x0, y0, x1, y1))
+                    holes4.insert(db.Box(x0, y0, x1, y1))
+
+        # vddpa steps from met3 up to met4 over the top pmos row's source bus and the ring above it
+        for y0, y1 in ((top_row + SOURCE_BUS[0], top_row + SOURCE_BUS[1]), (top_row + STACK[1] + PLATE_SPACE, MP_RING[1])):
+            drawing.via(cell, "via3", left, y0, right, y1)
+
+        # ring ties: side strips of each ring up to its met3 plate, the driver ring's on to the vdd band
+        for name, (kind, y0, y1) in RINGS.items():
+            for x in (left + RING // 2, right - RING // 2):
+                for bottom in range(y0 + 1500, y1 - 3200 + 1, 6000):
+                    tie = (x - 160, bottom, x + 160, bottom + 1700)
+                    drawing.box(cell, "met2", *tie)
+                    drawing.cuts(cell, "via1", tie[0] + 85, tie[1] + 85, tie[2] - 85, tie[3] - 85)
+                    drawing.box(cell, "met3", tie[0] - 40, tie[1], tie[2] + 40, tie[3])
+                    drawing.cuts(cell, "via2", tie[0] + 20, tie[1] + 85, tie[2] - 20, tie[3] - 85)
+                    if name == "driver":
+                        drawing.cuts(cell, "via3", tie[0] + 20, tie[1] + 90, tie[2] - 20, tie[3] - 90)
+
+        holes3 = holes3.sized(PLATE_SPACE)
+        drawing.region(cell, "met3", rail3 - holes3)
+        drawing.region(cell, "met3", ground - holes3)
+        drawing.region(cell, "met4", rail4 - holes4.sized(PLATE_SPACE))
 
     def gates_and_drivers(self):
         """Gate bars and driver drains out to the side channels, whose wires run to the unit's bottom."""
@@ -341,108 +371,114 @@ def build():
     top = drawing.layout.create_cell("babrix_core")
     box = lambda layer, *corners: drawing.box(top, layer, *corners)
 
-    # columns: spines, dummy, four units, dummy, spines; the bottom row is mirrored below the channel
-    left_edge = 0
-    x = 2 * (SPINE + SPINE_GAP)
-    columns = [("dummy", x)]
-    x += dummy.width
-    for _ in range(len(ARRAY[0])):
-        columns.append(("unit", x))
+    # columns, west to east: dummy, the slices, dummy
+    columns = [("dummy", 0, "A")]
+    x = dummy.width
+    for branch in ARRAY:
+        columns.append(("unit", x, branch))
         x += unit.width
-    columns.append(("dummy", x))
-    x += dummy.width
-    right_edge = x + 2 * (SPINE_GAP + SPINE)
-    height = ROWS["mp3"] + FINGER + 2000
-    bottom, top_y = -CHANNEL - height, height
+    columns.append(("dummy", x, "A"))
+    width = x + dummy.width
+    for kind, x, _ in columns:
+        cell = unit if kind == "unit" else dummy
+        top.insert(db.CellInstArray(cell.cell.cell_index(), db.Trans(x, 0)))
 
-    placed = []
-    for row, pattern in enumerate(ARRAY):
-        branches = iter(pattern)
-        for kind, x in columns:
-            cell = unit if kind == "unit" else dummy
-            trans = db.Trans(x, 0) if row == 0 else db.Trans(db.Trans.M0, x, -CHANNEL)
-            top.insert(db.CellInstArray(cell.cell.cell_index(), trans))
-            if kind == "unit":
-                placed.append((row, next(branches), x, trans))
+    # north: each column's plates step into the spines
+    spine = (GAP_NORTH[1] + PLATE_SPACE, GAP_NORTH[1] + PLATE_SPACE + SPINE_NORTH)
+    box("met3", 0, spine[0] - PLATE_SPACE, width, spine[1])
+    box("met4", WEST, spine[0], width, spine[1])
+    box("met5", WEST, spine[0], width, spine[1])
+    for kind, x, branch in columns:
+        cell = unit if kind == "unit" else dummy
+        left, right = x + cell.ring_x[0], x + cell.ring_x[1]
+        if branch == "A":
+            box("met4", left, GAP_NORTH[1], right, spine[0])
+        else:
+            box("met5", left, GAP_NORTH[0], right, spine[0])
+            drawing.via(top, "via4", left, GAP_NORTH[0], right, GAP_NORTH[1])
 
-    # centre channel: signal buses for each row, vdd between them
-    def bus_y(name, row):
+    # south: signal buses, then the output spines
+    def bus_y(name):
         k = SIGNALS.index(name)
         y0 = -300 - k * BUS_PITCH - BUS
-        return (y0, y0 + BUS) if row == 0 else (-CHANNEL - y0 - BUS, -CHANNEL - y0)
+        return y0, y0 + BUS
 
-    joins = {name: 300 + k * 900 for k, name in enumerate(SIGNALS)}
     for name in SIGNALS:
-        for row in (0, 1):
-            y0, y1 = bus_y(name, row)
-            box("met2", joins[name] - 100, y0, columns[-1][1], y1)
-            drawing.cuts(top, "via2", joins[name], y0 + 100, joins[name] + WIRE, y1 - 100)
-        box("met3", joins[name], bus_y(name, 1)[0], joins[name] + WIRE, bus_y(name, 0)[1])
-    box("met2", 0, -VDD_BUS[1], columns[-1][1] + dummy.width, -VDD_BUS[0])
-
-    # each unit's side-channel wires down (or up) to its own branch's bus
-    for row, branch, x, trans in placed:
-        suffix = branch.lower()
+        y0, y1 = bus_y(name)
+        box("met2", 300, y0, columns[-1][1], y1)
+    for kind, x, branch in columns:
+        if kind != "unit":
+            continue
         for (side, wire), wx in unit.wires.items():
-            net = f"{wire}_{suffix}"
-            y0, y1 = bus_y(net, row)
-            end = 0 if row == 0 else -CHANNEL
-            box("met3", x + wx, min(y0, end), x + wx + WIRE, max(y1, end))
+            y0, y1 = bus_y(f"{wire}_{branch.lower()}")
+            box("met3", x + wx, y0, x + wx + WIRE, 0)
             drawing.cuts(top, "via2", x + wx, y0 + 100, x + wx + WIRE, y1 - 100)
 
-    # supplies on met4: vddpa from the left spine over the pmos rows, vss from the right over the nmos rows
-    first_x, last_x = columns[0][1], columns[-1][1] + dummy.width
-    vddpa_spine = (left_edge + SPINE + SPINE_GAP, left_edge + 2 * SPINE + SPINE_GAP)
-    vss_spine = (right_edge - 2 * SPINE - SPINE_GAP, right_edge - SPINE - SPINE_GAP)
-    box("met4", vddpa_spine[0], bottom, vddpa_spine[1], top_y)
-    box("met4", vss_spine[0], bottom, vss_spine[1], top_y)
-    for row in OUT_ROWS:
-        for sign, offset in ((1, 0), (-1, -CHANNEL)):
-            y0, y1 = sorted((offset + sign * (ROWS[row] + SUPPLY_BAR[0]), offset + sign * (ROWS[row] + SUPPLY_BAR[1])))
-            if row.startswith("mp"):
-                box("met4", vddpa_spine[1], y0, first_x, y1)
-            else:
-                box("met4", last_x, y0, vss_spine[0], y1)
+    # vdd band over the driver rows
+    _, vdd0, vdd1 = RINGS["driver"]
+    box("met4", 0, vdd0, width, vdd1)
 
-    # outputs on met5: out_a from the left, out_b from the right, one finger over each out row
-    box("met5", left_edge, bottom, left_edge + SPINE, top_y)
-    box("met5", right_edge - SPINE, bottom, right_edge, top_y)
-    finger_net = {row: "ab"[k % 2] for k, row in enumerate(OUT_ROWS[2:])}
-    for row in OUT_ROWS[2:]:
-        for sign, offset in ((1, 0), (-1, -CHANNEL)):
-            y0, y1 = sorted((offset + sign * (ROWS[row] + OUT_FINGER[0]), offset + sign * (ROWS[row] + OUT_FINGER[1])))
-            if finger_net[row] == "a":
-                box("met5", left_edge + SPINE, y0, right_edge - SPINE - FINGER_GAP, y1)
-            else:
-                box("met5", left_edge + SPINE + FINGER_GAP, y0, right_edge - SPINE, y1)
-    for row, branch, x, trans in placed:
-        for out_row, (bx0, by0, bx1, by1) in unit.out_bars.items():
-            if finger_net.get(out_row) != branch.lower():
-                continue
-            corner0 = trans * db.Point(bx0, by0)
-            corner1 = trans * db.Point(bx1, by1)
-            gx0, gx1 = sorted((corner0.x, corner1.x))
-            gy0, gy1 = sorted((corner0.y, corner1.y))
-            drawing.cuts(top, "via4", gx0 + 190, gy0 + 190, gx1 - 190, gy1 - 190)
+    # output plates on met5 from the nmos rows down to the spines
+    out_a = (-CHANNEL - SPINE_SOUTH, -CHANNEL)
+    out_b = (out_a[0] - MET5_SPACE - SPINE_SOUTH, out_a[0] - MET5_SPACE)
+    box("met5", WEST, out_a[0], width, out_a[1])
+    box("met5", WEST, out_b[0], width, out_b[1])
+    plate_top = ROWS["mn1"] + DRAIN_BUS[1] + 400
+    for k, (kind, x, branch) in enumerate(columns):
+        if kind != "unit":
+            continue
+        west = x + (0 if columns[k - 1][2] == branch and columns[k - 1][0] == "unit" else MET5_SPACE // 2)
+        east = x + unit.width - (0 if k + 1 < len(columns) and columns[k + 1][2] == branch and columns[k + 1][0] == "unit" else MET5_SPACE // 2)
+        box("met5", west, MP_RING[0], east, plate_top)
 
-    # ports, and the gate nets that the benches probe
-    drawing.label(top, "met5", "out_a", left_edge, -CHANNEL // 2 - 1000, left_edge + SPINE, -CHANNEL // 2 + 1000)
-    drawing.label(top, "met5", "out_b", right_edge - SPINE, -CHANNEL // 2 - 1000, right_edge, -CHANNEL // 2 + 1000)
-    drawing.label(top, "met4", "vddpa", vddpa_spine[0], -CHANNEL // 2 - 1000, vddpa_spine[1], -CHANNEL // 2 + 1000)
-    drawing.label(top, "met4", "vss", vss_spine[0], -CHANNEL // 2 - 1000, vss_spine[1], -CHANNEL // 2 + 1000)
-    drawing.label(top, "met2", "vdd", 0, -VDD_BUS[1], 1000, -VDD_BUS[0])
+        # two stripes south over the driver row and the channel, which keep the output off the vdd band
+        middle = (west + east) // 2
+        bridge = (middle - BRIDGE // 2, middle + BRIDGE // 2)
+        bottom = out_a[1] if branch == "A" else STEP_SOUTH[0]
+        for x0 in (bridge[0], bridge[1] - STRIPE):
+            box("met5", x0, bottom, x0 + STRIPE, MP_RING[0])
+        if branch == "B":
+            box("met5", bridge[0], STEP_SOUTH[0], bridge[1], STEP_SOUTH[1])
+            box("met4", bridge[0], out_b[0], bridge[1], STEP_SOUTH[1])
+            drawing.via(top, "via4", bridge[0], STEP_SOUTH[0], bridge[1], STEP_SOUTH[1])
+            drawing.via(top, "via4", bridge[0], out_b[0], bridge[1], out_b[1])
+
+    # ports on the spines' middles, and the gate nets that the benches probe
+    middle = width // 2
+    drawing.label(top, "met5", "out_a", middle - 1000, out_a[0], middle + 1000, out_a[1])
+    drawing.label(top, "met5", "out_b", middle - 1000, out_b[0], middle + 1000, out_b[1])
+    drawing.label(top, "met3", "vss", middle - 1000, spine[0], middle + 1000, spine[1])
+    drawing.label(top, "met4", "vddpa_a", middle - 1000, spine[0], middle + 1000, spine[1])
+    drawing.label(top, "met5", "vddpa_b", middle - 1000, spine[0], middle + 1000, spine[1])
+    drawing.label(top, "met4", "vdd", 0, vdd0, 1000, vdd1)
     for name in SIGNALS:
-        y0, y1 = bus_y(name, 0)
-        x0 = joins[SIGNALS[-1]] + WIRE + 300
-        drawing.label(top, "met2", name, x0, y0, x0 + 600, y1)
-    return drawing, top
+        y0, y1 = bus_y(name)
+        drawing.label(top, "met2", name, 300, y0, 900, y1)
+
+    pins = {"out_a": (WEST, out_a[0], width, out_a[1]), "out_b": (WEST, out_b[0], width, out_b[1]),
+            "vss": (0, spine[0], width, spine[1]), "vddpa_a": (WEST, spine[0], width, spine[1]),
+            "vddpa_b": (WEST, spine[0], width, spine[1]), "vdd": (0, vdd0, 1000, vdd1)}
+    stacks = {net: [] for net in pins}
+    for kind, x, branch in columns:
+        cell = unit if kind == "unit" else dummy
+        nets = {"out": f"out_{branch.lower()}", "supply": f"vddpa_{branch.lower()}", "vss": "vss", "vdd": "vdd"}
+        for role, boxes in cell.stacks.items():
+            stacks[nets[role]] += [(x + x0, y0, x + x1, y1) for x0, y0, x1, y1 in boxes]
+    return drawing, top, {"pins": pins, "stacks": stacks, "columns": (0, 0, width, UNIT_TOP)}
 
 
 def main(argv):
     out = Path(argv[1] if len(argv) > 1 else "build/gds/babrix_core.gds")
-    drawing, top = build()
+    drawing, top, regions = build()
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(out))
+
+    # pin, column and via-stack boxes in um, for the strap resistance of the RC extraction
+    um = lambda box: [value / 1000 for value in box]
+    regions = {"pins": {net: um(box) for net, box in regions["pins"].items()},
+               "stacks": {net: [um(box) for box in boxes] for net, boxes in regions["stacks"].items()},
+               "columns": um(regions["columns"])}
+    out.with_suffix(".regions.json").write_text(json.dumps(regions) + "\n")
     return 0
 
 

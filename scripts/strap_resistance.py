@@ -1,65 +1,30 @@
 #!/usr/bin/env python3
 """Series resistance of the core's straps, from Magic's RC extraction.
 
-For each output switch, 1 A is drawn evenly from its fingers' terminals on one net and returned at
-the net's port, and the mean voltage of those terminals is the strap resistance that the switch sees.
-Even sharing is right here because each finger's own resistance is a thousand times the strap's.
+For each output switch, 1 A is drawn evenly from the terminals of its fingers on one net and returned
+at the net's port, and the mean voltage of those terminals is the resistance that the switch sees in
+series. The port is the label's point, where Magic puts the net's port node. With the node positions
+of Magic's .res.ext and the layout's regions, each figure is also broken down by where its loss lies.
 """
 
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
 
-import numpy as np
-import scipy.sparse as sparse
-import scipy.sparse.linalg as linalg
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from babrix.straps import NetlistError, base, label_nets, node_places, read, spread  # noqa: E402
 
 SWITCHES = {
-    # name: (gate net, model suffix, the two nets whose straps it crosses)
-    "pull_up_a": ("pg_a", "pfet_01v8", ("out_a", "vddpa")),
-    "pull_down_a": ("ng_a", "nfet_01v8", ("out_a", "vss")),
-    "pull_up_b": ("pg_b", "pfet_01v8", ("out_b", "vddpa")),
-    "pull_down_b": ("ng_b", "nfet_01v8", ("out_b", "vss")),
+    # name: (gate net, model suffix, output net, supply net)
+    "pull_up_a": ("pg_a", "pfet_01v8", "out_a", "vddpa_a"),
+    "pull_down_a": ("ng_a", "nfet_01v8", "out_a", "vss"),
+    "pull_up_b": ("pg_b", "pfet_01v8", "out_b", "vddpa_b"),
+    "pull_down_b": ("ng_b", "nfet_01v8", "out_b", "vss"),
 }
-SCALE = {"k": 1e3, "m": 1e-3, "meg": 1e6}
-
-
-class NetlistError(Exception):
-    pass
-
-
-def base(node):
-    """The net a node piece belongs to: Magic names the pieces of an RC net NET__something."""
-    return node.split("__", 1)[0]
-
-
-def value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|k|m)?", text.lower())
-    if not match:
-        raise NetlistError(f"{text!r} is not a resistance")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
-
-
-def read(text):
-    resistors, devices = [], []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields or fields[0].startswith("*") or fields[0].startswith(".") or fields[0][0] in "Cc":
-            continue
-        if fields[0][0] in "Rr":
-            if len(fields) != 4:
-                raise NetlistError(f"line {number}: can't read {line!r}")
-            resistors.append((fields[1], fields[2], value(fields[3])))
-        elif fields[0][0] in "Xx":
-            if len(fields) < 6:
-                raise NetlistError(f"line {number}: can't read {line!r}")
-            devices.append(fields[1:6])
-        else:
-            raise NetlistError(f"line {number}: can't read {line!r}")
-    if not resistors:
-        raise NetlistError("no resistors, so this is no RC extraction")
-    return resistors, devices
+SIDES = ("output", "supply")
 
 
 def terminals(devices, gate, model, net):
@@ -71,57 +36,62 @@ def terminals(devices, gate, model, net):
     return found
 
 
-def strap_resistance(resistors, port, nodes):
-    """Mean voltage of the nodes when 1 A leaves them evenly and returns at the port node."""
-    if not nodes:
-        raise NetlistError(f"no finger reaches {port}")
-    net = {node for a, b, _ in resistors for node in (a, b) if base(node) == port}
-    if port not in net:
-        raise NetlistError(f"the port node {port} is in no resistor")
-    index = {node: k for k, node in enumerate(sorted(net - {port}))}
-    size = len(index)
-    rows, columns, values = [], [], []
-    for a, b, resistance in resistors:
-        if port not in (base(a), base(b)):
-            continue
-        if base(a) != base(b):
-            raise NetlistError(f"resistor between {a} and {b} joins two nets")
-        conductance = 1.0 / resistance
-        for here, there in ((a, b), (b, a)):
-            if here in index:
-                rows.append(index[here])
-                columns.append(index[here])
-                values.append(conductance)
-                if there in index:
-                    rows.append(index[here])
-                    columns.append(index[there])
-                    values.append(-conductance)
-    matrix = sparse.csc_matrix((values, (rows, columns)), shape=(size, size))
-    current = np.zeros(size)
-    share = 1.0 / len(nodes)
-    for node in nodes:
-        if node in index:
-            current[index[node]] += share
-    voltage = linalg.spsolve(matrix, current)
-    return float(np.mean([voltage[index[node]] if node in index else 0.0 for node in nodes]))
+def strap_resistance(resistors, port, nodes, pin=()):
+    return spread(resistors, port, nodes, pin)[0]
 
 
-def lumped(merged, results):
+def is_terminal(node):
+    return re.search(r"__label\d+xt\d+$", node) is not None
+
+
+def inside(place, boxes):
+    x, y = place
+    return any(x0 <= x <= x1 and y0 <= y <= y1 for x0, y0, x1, y1 in boxes)
+
+
+def breakdown(resistors, places, regions, net, nodes):
+    """Nested resistances of one switch's side, from its label point in to its fingers.
+
+    Each level grounds more of the net: everything outside the slices' columns, then the via stacks
+    and strips over the buses, then everything but the finger terminals. The differences are the way
+    from the columns' edge to the label (steps, bridges and the spine), the plates within the columns,
+    the fingers' met1 and buses up to the stacks, and the access through each finger's diffusion,
+    contacts and li. They add up to the label-point figure. Magic gives a large rectangle no inner
+    nodes, so a pin drawn along a spine can't be told from the label's point in its network.
+    """
+    pieces = {node for a, b, _ in resistors for node in (a, b) if base(node) == net}
+    missing = [node for node in pieces if node not in places]
+    if missing:
+        raise NetlistError(f"{len(missing)} nodes of {net} have no position, such as {missing[0]}")
+    outside = [node for node in pieces if not inside(places[node], [regions["columns"]])]
+    stacks = [node for node in pieces if inside(places[node], regions["stacks"][net])] + outside
+    rest = [node for node in pieces if not is_terminal(node)]
+    levels = [strap_resistance(resistors, net, nodes, pin) for pin in ((), outside, stacks, rest)]
+    return {
+        "ohm": levels[0],
+        "edge_ohm": levels[0] - levels[1],
+        "plates_ohm": levels[1] - levels[2],
+        "fingers_ohm": levels[2] - levels[3],
+        "access_ohm": levels[3],
+    }
+
+
+def lumped(merged, results, switches=SWITCHES):
     """The merged C-only netlist with each switch's strap resistances in series with its ends."""
     lines, straps = [], []
     for line in merged.splitlines():
         fields = line.split()
         if fields and fields[0].lower().startswith("xm"):
-            for switch, (gate, model, nets) in SWITCHES.items():
+            for switch, (gate, model, *nets) in switches.items():
                 if fields[2] == gate and fields[5].endswith(model):
-                    inner = {net: f"{switch}_{end}" for net, end in zip(nets, ("output", "supply"))}
+                    inner = {net: f"{switch}_{side}" for net, side in zip(nets, SIDES)}
                     fields[1], fields[3] = inner.get(fields[1], fields[1]), inner.get(fields[3], fields[3])
                     if switch not in (name for name, _ in straps):
-                        straps.append((switch, [f"rstrap_{switch}_{end} {net} {switch}_{end} {value:.4g}"
-                                                for net, end, value in zip(nets, ("output", "supply"), results[switch])]))
+                        straps.append((switch, [f"rstrap_{switch}_{side} {net} {switch}_{side} {value:.4g}"
+                                                for net, side, value in zip(nets, SIDES, results[switch])]))
             line = " ".join(fields)
         if fields and fields[0].lower() == ".ends":
-            if len(straps) != len(SWITCHES):
+            if len(straps) != len(switches):
                 raise NetlistError("the merged netlist lacks some output switch")
             lines += [strap for _, pair in straps for strap in pair]
         lines.append(line)
@@ -131,21 +101,43 @@ def lumped(merged, results):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Strap resistance of each output switch, from an RC extraction.")
     parser.add_argument("netlist", type=Path)
+    parser.add_argument("--places", type=Path, help="Magic's .res.ext of the same extraction, for node positions")
+    parser.add_argument("--regions", type=Path, help="the layout's column and via-stack boxes, in um")
     parser.add_argument("--lump", nargs=2, type=Path, metavar=("MERGED", "OUTPUT"),
                         help="also write the merged C-only netlist with these resistances in series")
+    parser.add_argument("--rails", nargs=2, default=("vddpa_a", "vddpa_b"), metavar=("A", "B"),
+                        help="the supply nets of the two branches' pull-ups")
     args = parser.parse_args(argv)
+    if (args.places is None) != (args.regions is None):
+        parser.error("--places and --regions go together")
+    switches = dict(SWITCHES)
+    for switch, rail in (("pull_up_a", args.rails[0]), ("pull_up_b", args.rails[1])):
+        if switch in switches:
+            gate, model, output, _ = switches[switch]
+            switches[switch] = (gate, model, output, rail)
     try:
         resistors, devices = read(args.netlist.read_text())
-        results = {}
-        for switch, (gate, model, nets) in SWITCHES.items():
-            parts = [strap_resistance(resistors, net, terminals(devices, gate, model, net)) for net in nets]
+        places = regions = None
+        if args.places:
+            places = node_places(args.places.read_text(), label_nets(resistors))
+            regions = json.loads(args.regions.read_text())
+        results, details = {}, {}
+        for switch, (gate, model, *nets) in switches.items():
+            parts = []
+            for net, side in zip(nets, SIDES):
+                nodes = terminals(devices, gate, model, net)
+                if regions is None:
+                    parts.append(strap_resistance(resistors, net, nodes))
+                else:
+                    details[(switch, side)] = breakdown(resistors, places, regions, net, nodes)
+                    parts.append(details[(switch, side)]["ohm"])
             results[switch] = parts
         if args.lump:
-            text = lumped(args.lump[0].read_text(), results)
+            text = lumped(args.lump[0].read_text(), results, switches)
     except OSError as error:
         print(f"strap_resistance: {error.filename}: can't read ({error.strerror})", file=sys.stderr)
         return 1
-    except NetlistError as error:
+    except (NetlistError, KeyError, ValueError) as error:
         print(f"strap_resistance: {args.netlist}: {error}", file=sys.stderr)
         return 1
     if args.lump:
@@ -154,6 +146,10 @@ def main(argv=None):
         print(f"{switch}_output_ohm = {output:.4g}")
         print(f"{switch}_supply_ohm = {supply:.4g}")
         print(f"{switch}_ohm = {output + supply:.4g}")
+    for (switch, side), figures in details.items():
+        for name, value in figures.items():
+            if name != "ohm":
+                print(f"{switch}_{side}_{name} = {value:.4g}")
     return 0
 
 

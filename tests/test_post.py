@@ -402,3 +402,29 @@ def test_unknown_bench_and_missing_folder(tmp_path, monkeypatch, capsys):
 
     monkeypatch.delenv("SIGNOFF_DIR")
     assert post.main(["peak"]) == 2
+
+
+def test_a_plan_file_overrides_the_settling(tmp_path, monkeypatch, capsys, write_run):
+    write_run(tmp_path, 90.0)
+    longer = tmp_path / "longer_plan.spice"
+    longer.write_text(".param settle_cycles=100\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    assert post.main(["peak"]) == 0
+    assert post.main(["peak", str(longer)]) == 1
+    assert "before its stop time" in capsys.readouterr().err
+
+
+def test_package_plan_settles_longer(plan):
+    package = post.read_params(post.PLAN.parent / "package_plan.spice")
+
+    assert package == {"settle_cycles": 100.0}
+    assert package["settle_cycles"] > plan["settle_cycles"]
+
+
+def test_missing_plan_file_fails(tmp_path, monkeypatch, capsys, write_run):
+    write_run(tmp_path, 90.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    assert post.main(["peak", str(tmp_path / "none.spice")]) == 1
+    assert "can't read" in capsys.readouterr().err
