@@ -48,9 +48,14 @@ extract: layout
 		--cell babrix_decap --nets supply --lump supply vss
 	python3 scripts/loop_inductance.py build/gds/babrix_core.gds build/gds/babrix_decap.gds --out build/loop/loop.spice
 
-# the whole sign-off, every configuration in signoff/
+# the whole sign-off, every configuration in signoff/, side by side; each log is printed whole once
+# every run has ended, in the configurations' order
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: setup extract
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 # every bench of the whole amplifier on the merged netlist with the straps lumped, outside CI
 LUMPED = signoff sim signoff/babrix.toml -j $(JOBS) -D core_netlist=build/merged/babrix_core_lumped.spice
@@ -65,9 +70,10 @@ lumped: extract
 rc: extract
 	signoff sim extra/rc.toml peak null phic --corner tt --samples 0 -j 3 --at settle_cycles=15 -D core_netlist=build/rc/babrix_core.spice --out build/rc/sim | tee build/rc/sim.txt
 
-# the layout picture of the README
+# the layout pictures of the README and the datasheet
 picture: layout
 	python3 scripts/layout_picture.py build/gds/babrix_core.gds doc/layout.png
+	python3 scripts/layout_picture.py build/gds/babrix_decap.gds doc/decap.png --pixels 480
 
 # the datasheet's curves, from the runs of the last make signoff
 plots:

@@ -31,7 +31,7 @@ xlag_load_a taper_a vdd 0 babrix_lag_load
 xrx_b in_b rx_b vdd 0 babrix_rx
 xtaper_b rx_b taper_b vdd 0 babrix_taper
 xlag_b taper_b drive_b vdd 0 babrix_lag
-xcore drive_a drive_b out_a out_b vdd vddpa 0 babrix_core
+xcore drive_a drive_b out_a out_b vdd vddpa vddpa 0 babrix_core
 
 * dc load currents out of the drains, stepped in the transients
 iload_a out_a 0 dc 0

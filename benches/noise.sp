@@ -34,7 +34,7 @@ xtaper_b rx_b taper_b vdd 0 babrix_taper
 xlag_b taper_b drive_b vdd 0 babrix_lag
 
 * core outputs left open
-xcore drive_a drive_b out_a out_b vdd vddpa 0 babrix_core
+xcore drive_a drive_b out_a out_b vdd vddpa vddpa 0 babrix_core
 
 * bias currents into the receiver outputs, zero in the transient
 ibias_a 0 rx_a dc 0

@@ -1,6 +1,7 @@
 babrix null bench, phi = 0 and 90 degrees
 .include ../cells/babrix.spice
 .include plan.spice
+.include null_plan.spice
 .include amplifier.spice
 
 .control

@@ -5,8 +5,11 @@ The plan of Babrix was reviewed before any circuit was drawn, by reading and ari
 ordinary operation, limits and mode changes, and the budgets. A second reading of the plan and the
 specification added one case, and a reading of the first transistor design (its netlists and
 waveforms, and runs at crossings and input levels beyond the four corners) added findings 16 to
-18. The table keeps each finding with the test or run of this project that covers it, and every
-finding left unmet stands on the pending list (signoff/pending).
+18. A reading of the drawn core, the model and the datasheet, and of the plan for the straps, the
+decoupling and the supply switching mode, added findings 19 to 27, of which 25 to 27 belong to the
+supply switching mode, which is not built yet. The table keeps each finding with the test or run of
+this project that covers it, and every finding left unmet stands on the pending list
+(signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -178,3 +181,69 @@ finding left unmet stands on the pending list (signoff/pending).
        conditions.
      - package study (``make package``), note Supply pins through a package; datasheet, Recommended
        operating conditions
+   * - 19
+     - The signed-off figures leave out the straps, which are ten times their budget.
+     - The first drawn core's straps measured 0.93 to 1.21 ohm per switch against 0.1 ohm, and on its
+       RC netlist at tt output power fell 0.7 dB, drain efficiency at 90 deg 6 points and the null
+       from 47 to 29 dB; the core bench read 2.31 ohm on the RC extraction against 1.38 ohm C-only.
+     - serious
+     - The core was redrawn as one row of slices with stacked plates, and its straps fell to 0.67 to
+       0.83 ohm per switch, of which 0.53 to 0.62 ohm is the access through the fingers' diffusion and
+       licon contacts, which no strap can shorten. The metal straps (0.14 to 0.21 ohm) still miss the
+       budget, and core_ron on the RC extraction reads 2.46 ohm at ss_hot, because meeting it needs
+       about 3.2 mm of pmos, which costs drain efficiency at phi_c. The whole amplifier on the merged
+       netlist with the straps lumped misses the ss_cold null floor and excursion_peak at ff_cold, and
+       a longer lag that meets the floors costs de_phic at ss_hot, so the C-only netlist stays the
+       signed-off one and the lumped figures are recorded beside it.
+     - core_ron on signoff/babrix_core_rc.toml (pending, three attempts); ``make lumped`` and
+       ``make rc``, note RC extraction of the core; strap_resistance and lumped_straps on the pending
+       list; test_strap_resistance and test_straps
+   * - 20
+     - The IP holds no decoupling, and the loop it needs can't be built outside it.
+     - The datasheet asked for 300 pF within a 20 pH loop on the die side; without it the typical null
+       falls to 16 dB and the device voltages reach 2.5 V.
+     - serious
+     - babrix_decap, MOS capacitance under MIM, is drawn and signed off on its own (345 pF and
+       0.14 ohm at tt) and the top cell carries one array on vddpa and one on vdd. The package benches
+       run in the sign-off with project rows for output power at every corner, the null at tt and
+       the output devices' voltages at every corner.
+     - signoff/babrix_decap.toml (decap_esr); rows package_pout, package_null, package_vds and
+       package_vgs; notes The decoupling array and Supply pins through a package
+   * - 21
+     - An RC extraction in the core's configuration breaks the merged netlist.
+     - ``make extract`` merges what the core's extraction writes, and Magic's RC netlist stops the
+       merge script, so every sign-off would fail.
+     - serious
+     - signoff/babrix_core.toml stays C-only for the merge, and signoff/babrix_core_rc.toml includes
+       it and sets rc for core_ron. ``make extract`` runs both extractions and lumps the RC
+       extraction's strap resistance into a copy of the merged netlist.
+     - CI runs both configurations after ``make extract``; test_extraction
+   * - 22
+     - Short-channel decoupling cells give a third of the density and ten times the fingers.
+     - 300 pF in 40,000 um2 needs 7.5 fF/um2, and 0.15 um channels at the contacted pitch give about
+       4.1 fF/um2 with the MIM, from some 14,000 fingers a supply.
+     - serious
+     - The unit cell holds 12 fingers of W = 20 um and L = 2 um under one MIM unit: 7.6 fF/um2,
+       840 fingers and 70 MIM units an array. The whole amplifier simulates its merged RC extraction.
+     - decap bench (capacitance_pf, esr_ohm) at three corners; the merged netlist checked against the
+       RC netlist (note The decoupling array); CPU time note
+   * - 23
+     - The package benches can't see the loop inductance that decides them.
+     - Magic extracts no inductance and the MIM model has no series resistance, so the benches see a
+       0 pH loop; the package study gives 1.89 V of device voltage at 20 pH, 2.07 V at 50 pH and
+       2.26 V at 100 pH.
+     - serious
+     - The supplies run over vss as stacked planes to the edge that the array abuts, and
+       scripts/loop_inductance.py estimates each loop from the drawn geometry (vddpa 1.0 pH against
+       the 20 pH budget, vdd 64 pH), which the package benches put in series with each array, with
+       the series resistance of its RC extraction in the array's merged netlist.
+     - package benches; test_loop_inductance (stacked plates, even collection, a narrowing plane,
+       side-by-side strips, swapped and missing nets); note Supply loop inductance
+   * - 24
+     - The core ties both branches' output pmos to one vddpa, so one branch's supply can't be
+       switched.
+     - The supply switching mode needs each branch's rail on its own.
+     - minor
+     - The core's ports are in_a in_b out_a out_b vdd vddpa_a vddpa_b vss, each rail labelled along
+       its own spine, and the top cell joins both to vddpa.
+     - LVS of signoff/babrix_core.toml; every whole-amplifier row

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Renders the drawn core to a small PNG with the kit's layer colours."""
+"""Renders a drawn block to a small PNG with the kit's layer colours."""
 
 import argparse
 import os

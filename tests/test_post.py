@@ -428,3 +428,10 @@ def test_missing_plan_file_fails(tmp_path, monkeypatch, capsys, write_run):
 
     assert post.main(["peak", str(tmp_path / "none.spice")]) == 1
     assert "can't read" in capsys.readouterr().err
+
+
+def test_null_plan_settles_longer(plan):
+    null = post.read_params(post.PLAN.parent / "null_plan.spice")
+
+    assert null == {"settle_cycles": 60.0}
+    assert null["settle_cycles"] > plan["settle_cycles"]

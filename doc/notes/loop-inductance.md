@@ -22,8 +22,12 @@ The two placements are constants of the script.
 
 | loop | supply in babrix_core | return | array | placement |
 |---|---|---|---|---|
-| vddpa | vddpa_a, vddpa_b (or vddpa), taken as one net | vss | babrix_decap, nets supply and vss | the array's south edge on the core's north edge, centred in x |
+| vddpa | vddpa_a, vddpa_b (or vddpa), taken as one net | vss, out_a and out_b | babrix_decap, nets supply and vss | the array's south edge on the core's north edge, centred in x |
 | vdd | vdd | vss | the same cell | turned 90 degrees counter-clockwise, its south edge on the core's west edge, centred in y |
+
+The output stage's loop current runs from the pull-up through the output to the pull-down, so the
+outputs carry its return between the pmos rows and the nmos rows, and vss beyond them. Only vss of
+the return meets the array.
 
 Nets are traced with klayout.db from labels (xx/5) and pins (xx/16) in each top cell, through li1,
 met1 to met5 and their vias. A via3 or via4 over a MIM plate (capm, capm2) is not joined to the metal
@@ -65,8 +69,8 @@ loop of the core of commit 25bb493 would fall from 38 to 22 pH.
 
 The estimate is one-dimensional along the path, and it leaves out the following.
 
-- Mutual inductance to other nets (out_a, out_b, the other supply) and any return current that they
-  carry. A pmos row whose return is its output plate, not vss, is outside the model.
+- Mutual inductance to other nets (the other supply, the gates) and any return current that they
+  carry.
 - Current that flows across the path, such as along a bar to a spine at the side, and the spreading
   where a narrow strap meets a wide plane at the edge. Metal that runs across the path counts in its
   slices as if it carried current along the path. Both make the figure low.
@@ -85,43 +89,32 @@ the core meets the array's supply or vss there.
 
 ## Results
 
-Run on 2026-12-22 with the kit in /opt/pdk. The core of commit 25bb493 is what `make layout` drew at
-that commit, and the redrawn core and the array are layout/babrix_core.py and layout/babrix_decap.py
-as they stood, uncommitted, in the working tree that day. Each was run into its own GDS file, and
-each pair was estimated with
-
-```
-python3 scripts/loop_inductance.py CORE.gds ARRAY.gds
-```
-
-The synthetic array is two full planes drawn with klayout.db, the supply on met4 and met5 joined by
-via4 over vss on met3.
-
 | core | array | loop_vddpa (pH), core + array | loop_vdd (pH), core + array |
 |---|---|---|---|
-| commit 25bb493 | working tree | 38.03 + 0.55 = 38.58 | not defined |
-| commit 25bb493 | synthetic, 240 um wide and 200 um long | 38.03 + 0.43 = 38.47 | not defined |
-| working tree | working tree | not defined | 65.13 + 0.55 = 65.68 |
+| budget | | 20 | |
+| commit 25bb493, the first drawn core | the drawn array | 38.03 + 0.55 = 38.58 | not defined |
+| commit 13dd96d, the redrawn core | the drawn array | 0.47 + 0.55 = 1.02 | 63.34 + 0.55 = 63.89 |
 
-Every loop that could be estimated misses the 20 pH budget. Each run exited non-zero, because one of
-its two loops is not defined:
+The redrawn core carries each branch's rail on met3 over its pmos rows, under the met5 output plate,
+and on met4 over the nmos rows, over vss on met3, to the north edge, so the vddpa loop is stacked
+planes from the devices to the array and meets its budget twenty times over. The first drawn core
+carried vddpa on a 10 um met4 spine at its west side and vss on one at its east side, 111.1 um apart.
+The two spines alone give 0.4 pH/um x ln(111.1 / (0.2235 x 10.845)) = 1.53 pH/um, and over the
+weighted length of 31.4 um from the southmost source to the north edge they would give 48 pH; the
+met4 bars, which join one spine to within 0.4 um of the other over 45 % of each row pitch, bring it to
+38 pH. That core's vdd ran on a met2 bus with no vss within 20.8 um of the west edge, so its vdd loop
+is not defined, and abutted as planned its vss spine and outputs would have shorted to the array's
+supply planes.
 
-- In the core of commit 25bb493, vdd runs on a met2 bus, and vss has no metal within 20.8 um of the
-  west edge. The script also notes that this core's vss spine meets the array's met4 supply plane at
-  the north edge, and that out_a and out_b meet its met5 plane. Abutted as planned, that core would
-  short vss and both outputs to vddpa's array.
-- In the redrawn core, vss on met3 starts north of the pmos rows, so no vss crosses the vddpa path
-  from 31.6 to 56.1 um from the north edge. The script notes that at the west edge the vdd array's
-  supply planes meet vddpa_a (met4), vddpa_b, out_a and out_b (met5).
+The vdd loop of the redrawn core is a 7.2 um met4 band over the driver row against vss on met3 about
+46 um to the north, about 1.0 pH/um over a 188 um path with the drivers spread evenly along it, so
+about 63 pH. The driver row has no vss of its own, and met3 there carries the side-channel wires, so
+no vss plane lies under the band. No budget holds this loop. In the package benches at ff_cold a
+5 pH vdd loop in its place lowers the output devices' largest drain-source voltage from 2.079 to
+2.064 V (Supply pins through a package). The array part agrees with mu_0 h l / (3 w) for full planes:
+0.54 pH for the array, 217.4 um long and 207.8 um wide, about 1 % under the script's figure, which sees
+the holes that the supply islands leave in the vss plane.
 
-The core of commit 25bb493 carries vddpa on a 10 um met4 spine at its west side and vss on one at its
-east side, 111.1 um apart. The two spines alone give 0.4 pH/um x ln(111.1 / (0.2235 x 10.845)) = 1.53
-pH/um. Half of the pmos sources lie in the south rows and half in the north rows, and the weighted
-length from the southmost source to the north edge is 31.4 um, so the spines alone would give 48 pH.
-Over 45 % of each row pitch the met4 bars join one spine to within 0.4 um of the other, which brings
-the estimate to 38 pH. The redrawn core's vdd loop is a 7.2 um met4 band over the driver row against
-vss on met3 about 46 um to the north, about 1.0 pH/um over a 195 um path with the drivers spread
-evenly along it, so about 65 pH. The array part agrees with mu_0 h l / (3 w) for full planes: 0.54 pH
-for the working tree's array, 217.4 um long and 207.8 um wide, about 1 % under the script's figure,
-which sees the holes that the supply islands leave in the vss plane, and 0.4311 pH for the synthetic
-planes, which the script matches to four digits.
+The figures are `make extract` of commit 13dd96d (`python3 scripts/loop_inductance.py
+build/gds/babrix_core.gds build/gds/babrix_decap.gds --out build/loop/loop.spice`), 2026-12-22, and
+for the first core the same command on the core that commit 25bb493 draws, with the same array.
