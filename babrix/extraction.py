@@ -140,33 +140,31 @@ def parse(text, cell, rc=False):
     return Netlist(name, ports, fingers, capacitors, units)
 
 
-def finger(fields, where):
-    if len(fields) < 6 or any("=" in field for field in fields[:6]):
-        raise NetlistError(f"{where}: a device needs four nets and a model: {' '.join(fields)!r}")
+
+def parameters(fields, first, required, where):
+    """The key=value fields of an instance line from the given field on, with the required keys present."""
     values = {}
-    for field in fields[6:]:
+    for field in fields[first:]:
         key, _, value = field.partition("=")
         if not value:
             raise NetlistError(f"{where}: {field!r} is no parameter")
         values[key.lower()] = number(value, where)
-    missing = [key for key in ("w", "l", *JUNCTIONS) if key not in values]
+    missing = [key for key in required if key not in values]
     if missing:
         raise NetlistError(f"{where}: no {', '.join(missing)} on {fields[0]}")
+    return values
+
+def finger(fields, where):
+    if len(fields) < 6 or any("=" in field for field in fields[:6]):
+        raise NetlistError(f"{where}: a device needs four nets and a model: {' '.join(fields)!r}")
+    values = parameters(fields, 6, ("w", "l", *JUNCTIONS), where)
     drain, gate, source, bulk, model = fields[1:6]
     return Finger(drain, gate, source, bulk, model, values["w"], values["l"],
                   values["ad"], values["as"], values["pd"], values["ps"])
 
 
 def mim_unit(fields, where):
-    values = {}
-    for field in fields[4:]:
-        key, _, value = field.partition("=")
-        if not value:
-            raise NetlistError(f"{where}: {field!r} is no parameter")
-        values[key.lower()] = number(value, where)
-    missing = [key for key in ("w", "l") if key not in values]
-    if missing:
-        raise NetlistError(f"{where}: no {', '.join(missing)} on {fields[0]}")
+    values = parameters(fields, 4, ("w", "l"), where)
     return MimUnit(fields[1], fields[2], fields[3], values["w"], values["l"])
 
 

@@ -94,7 +94,7 @@ this project that covers it, and every finding left unmet stands on the pending 
      - At ss, 1.62 V, 85 C the first plan gave 15.7 dBm and 37 % at phi_c with low capacitance.
      - serious
      - ss_hot carries low resistance and capacitance, and R_OUT is 16 ohm.
-     - rows pout_90 (16.06 dBm at ss_hot) and de_phic (36.6 % at ss_hot), extracted core
+     - rows pout_90 (16.06 dBm at ss_hot) and de_phic (36.4 % at ss_hot), extracted core
    * - 10
      - The null's detuning bound was understated, and ss_cold was missing.
      - Lossless detuning alone gives 24.3 dB with high and 23.7 dB with low capacitance.
@@ -115,7 +115,7 @@ this project that covers it, and every finding left unmet stands on the pending 
      - At vdd 1.62 V and vddpa 1.98 V the output PMOS is not fully off.
      - minor
      - Every corner sets vddpa equal to vdd. The peak bench prints the largest device voltages, which
-       reach 2.06 V drain-source and 2.02 V gate-source at ff_cold with the extracted core, and the
+       reach 2.06 V drain-source and 2.03 V gate-source at ff_cold with the extracted core, and the
        datasheet states both the rule and the excess.
      - peak bench (vds_max_v, vgs_max_v); datasheet, Absolute maximum ratings
    * - 13
@@ -131,10 +131,11 @@ this project that covers it, and every finding left unmet stands on the pending 
      - Each 0.3 pF on out_a or out_b costs about 2 points, and 0.5 pF per branch reaches 35 % at
        ff_cold.
      - serious
-     - The drawn core adds about 0.78 pF on each output net, 2.6 times the budget, most of it coupling
-       between the fingers' source and drain strips. The output switches were cut to 0.7 of their
-       size and the nmos turn-on delayed, which keeps drain efficiency at phi_c above 36 % at every
-       corner with the extracted core.
+     - The drawn core adds about 0.8 pF on each output net (797 and 822 fF on the redrawn core),
+       2.7 times the budget, most of it coupling between the fingers' source and drain strips and
+       between the output and its rail. The output switches were cut to 0.7 of their size and the
+       nmos turn-on delayed, which keeps drain efficiency at phi_c above 36 % at every corner with
+       the extracted core.
      - row de_phic on the extracted core; wiring figures from ``make extract`` in the note The drawn
        core; pending (output_wiring)
    * - 15

@@ -114,9 +114,14 @@ class Drawing:
         margin = max(ENCLOSURE[layer]) if margin is None else margin
         self.cuts(cell, layer, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
 
-    def label(self, cell, layer, text, x0, y0, x1, y1):
+    def label(self, cell, layer, text, x0, y0, x1, y1, along=None):
+        """A port's text at the box's middle, where Magic puts its node, and its pin on the box or
+        over all of the metal under the box along, for a pin that the level above joins along a bus."""
         self.box(cell, layer, x0, y0, x1, y1)
-        cell.shapes(self.layout.layer(*PINS[layer])).insert(db.Box(x0, y0, x1, y1))
+        pin = db.Region(db.Box(x0, y0, x1, y1))
+        if along is not None:
+            pin += db.Region(db.Box(*along)) & db.Region(cell.begin_shapes_rec(self.index[layer]))
+        cell.shapes(self.layout.layer(*PINS[layer])).insert(pin.merged())
         for spec in (LABELS[layer], PINS[layer]):
             cell.shapes(self.layout.layer(*spec)).insert(db.Text(text, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
 
@@ -445,11 +450,11 @@ def build():
 
     # ports on the spines' middles, and the gate nets that the benches probe
     middle = width // 2
-    drawing.label(top, "met5", "out_a", middle - 1000, out_a[0], middle + 1000, out_a[1])
-    drawing.label(top, "met5", "out_b", middle - 1000, out_b[0], middle + 1000, out_b[1])
-    drawing.label(top, "met3", "vss", middle - 1000, spine[0], middle + 1000, spine[1])
-    drawing.label(top, "met4", "vddpa_a", middle - 1000, spine[0], middle + 1000, spine[1])
-    drawing.label(top, "met5", "vddpa_b", middle - 1000, spine[0], middle + 1000, spine[1])
+    drawing.label(top, "met5", "out_a", middle - 1000, out_a[0], middle + 1000, out_a[1], along=(WEST, out_a[0], width, out_a[1]))
+    drawing.label(top, "met5", "out_b", middle - 1000, out_b[0], middle + 1000, out_b[1], along=(WEST, out_b[0], width, out_b[1]))
+    drawing.label(top, "met3", "vss", middle - 1000, spine[0], middle + 1000, spine[1], along=(0, spine[0], width, spine[1]))
+    drawing.label(top, "met4", "vddpa_a", middle - 1000, spine[0], middle + 1000, spine[1], along=(WEST, spine[0], width, spine[1]))
+    drawing.label(top, "met5", "vddpa_b", middle - 1000, spine[0], middle + 1000, spine[1], along=(WEST, spine[0], width, spine[1]))
     drawing.label(top, "met4", "vdd", 0, vdd0, 1000, vdd1)
     for name in SIGNALS:
         y0, y1 = bus_y(name)

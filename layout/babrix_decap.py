@@ -85,9 +85,14 @@ class Drawing:
         cell.insert(db.CellInstArray(self.cut[layer].cell_index(), db.Trans(left, bottom),
                                      db.Vector(pitch, 0), db.Vector(0, pitch), columns, rows))
 
-    def label(self, cell, layer, text, x0, y0, x1, y1):
+    def label(self, cell, layer, text, x0, y0, x1, y1, along=None):
+        """A port's text at the box's middle, where Magic puts its node, and its pin on the box or
+        over all of the metal under the box along, for a pin that the level above joins along a bus."""
         self.box(cell, layer, x0, y0, x1, y1)
-        cell.shapes(self.layout.layer(*PINS[layer])).insert(db.Box(x0, y0, x1, y1))
+        pin = db.Region(db.Box(x0, y0, x1, y1))
+        if along is not None:
+            pin += db.Region(db.Box(*along)) & db.Region(cell.begin_shapes_rec(self.index[layer]))
+        cell.shapes(self.layout.layer(*PINS[layer])).insert(pin.merged())
         for spec in (LABELS[layer], PINS[layer]):
             cell.shapes(self.layout.layer(*spec)).insert(db.Text(text, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
 
@@ -207,8 +212,10 @@ def build():
 
     # ports at the middle of the south edge, which abuts the core
     middle = outline.center().x
-    drawing.label(top, "met5", "supply", middle - 1000, outline.bottom, middle + 1000, outline.bottom + 800)
-    drawing.label(top, "met3", "vss", middle - 1000, outline.bottom, middle + 1000, outline.bottom + 600)
+    drawing.label(top, "met5", "supply", middle - 1000, outline.bottom, middle + 1000, outline.bottom + 800,
+                  along=(outline.left, outline.bottom, outline.right, outline.bottom + 800))
+    drawing.label(top, "met3", "vss", middle - 1000, outline.bottom, middle + 1000, outline.bottom + 600,
+                  along=(outline.left, outline.bottom, outline.right, outline.bottom + 600))
     return drawing, top
 
 

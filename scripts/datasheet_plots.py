@@ -39,6 +39,10 @@ def model_record(spec, corner):
         raise SystemExit(f"datasheet_plots: {path}: {error}")
 
 
+# benches whose decks include a plan of their own after the shared one, as their post commands read it
+BENCH_PLANS = {"null": "null_plan.spice"}
+
+
 def transistor_points(spec, corner, plan):
     """Output power, drain efficiency and output phase at every phi that a bench ran at this corner."""
     points = {}
@@ -46,8 +50,9 @@ def transistor_points(spec, corner, plan):
         folder = spec / bench / corner
         if not folder.is_dir():
             continue
+        timing = {**plan, **post.read_params(post.PLAN.parent / BENCH_PLANS[bench])} if bench in BENCH_PLANS else plan
         for phi in post.bench_phis(bench, plan["phi_c"]):
-            window = post.measure_window(folder, phi, plan)
+            window = post.measure_window(folder, phi, timing)
             output = spectrum.phasor(window, post.OUT)
             # in_a leads by 2 phi, so the sources' common phase is source a's less phi
             source_a = spectrum.phasor(window, "v(src_a)")

@@ -58,6 +58,16 @@ class Drawing:
         return path
 
 
+
+def add_shapes(path, shapes):
+    """Adds (layer, shape) pairs to the core cell of a drawn file."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("babrix_core")
+    for layer, shape in shapes:
+        cell.shapes(layout.layer(*layer)).insert(shape)
+    layout.write(str(path))
+
 def plates(path, segments, source=0.5, supply="vddpa", ret="vss", supply_layer="met4", return_layer="met3"):
     """Supply over return, segments of (width, length) from the far end to the north edge at x = 0 to width,
     fed by pmos sources on a tab east of the first segment over its first `source` um."""
@@ -128,12 +138,7 @@ def test_twice_the_width_halves_the_loop(tmp_path, kit):
 
 def test_supply_on_met4_and_met5_counts_only_the_gap_to_met3(tmp_path, kit):
     path = plates(tmp_path / "core.gds", [(50, 200)])
-    layout = db.Layout()
-    layout.read(str(path))
-    cell = layout.cell("babrix_core")
-    cell.shapes(layout.layer(*LAYERS["met5"])).insert(db.DBox(0, 0, 50, 200))
-    cell.shapes(layout.layer(*LAYERS["via4"])).insert(db.DBox(20, 100, 30, 110))
-    layout.write(str(path))
+    add_shapes(path, [(LAYERS["met5"], db.DBox(0, 0, 50, 200)), (LAYERS["via4"], db.DBox(20, 100, 30, 110))])
 
     core_part, _ = parts(path, array(tmp_path / "array.gds"), kit)
 
@@ -251,12 +256,7 @@ def test_return_that_stops_short_of_the_edge_fails(tmp_path, kit):
 
 def test_other_net_at_the_edge_is_noted(tmp_path, kit):
     path = plates(tmp_path / "core.gds", [(50, 200)])
-    layout = db.Layout()
-    layout.read(str(path))
-    cell = layout.cell("babrix_core")
-    cell.shapes(layout.layer(*LAYERS["met5"])).insert(db.DBox(10, 150, 20, 200))
-    cell.shapes(layout.layer(*LABELS["met5"])).insert(db.DText("out_a", 15, 175))
-    layout.write(str(path))
+    add_shapes(path, [(LAYERS["met5"], db.DBox(10, 150, 20, 200)), (LABELS["met5"], db.DText("out_a", 15, 175))])
     decap = Drawing("babrix_decap")
     for layer in ("met3", "met4", "met5"):
         decap.box(layer, 0, 0, 100, 20)

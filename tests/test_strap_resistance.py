@@ -1,3 +1,4 @@
+import contextlib
 import importlib.util
 from pathlib import Path
 
@@ -11,6 +12,19 @@ spec.loader.exec_module(strap)
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 
+
+
+@contextlib.contextmanager
+def branch_a_only():
+    """The script's switch table cut to branch A's two switches while a test runs it."""
+    saved = dict(strap.SWITCHES)
+    strap.SWITCHES.clear()
+    strap.SWITCHES.update({key: saved[key] for key in ("pull_up_a", "pull_down_a")})
+    try:
+        yield
+    finally:
+        strap.SWITCHES.clear()
+        strap.SWITCHES.update(saved)
 
 def ladder():
     """out_a port, then 0.2 ohm to a node with one finger, then 0.3 ohm more to a node with another."""
@@ -61,14 +75,8 @@ def test_command_prints_each_switch(tmp_path, capsys):
     lines += [f"X{k} {' '.join(device)} w=5 l=0.15" for k, device in enumerate(devices)]
     lines += ["C0 out_a vss 1f", ".ends babrix_core"]
     netlist.write_text("\n".join(lines) + "\n")
-    reduced = dict(strap.SWITCHES)
-    strap.SWITCHES.clear()
-    strap.SWITCHES.update({key: reduced[key] for key in ("pull_up_a", "pull_down_a")})
-    try:
+    with branch_a_only():
         status = strap.main([str(netlist)])
-    finally:
-        strap.SWITCHES.clear()
-        strap.SWITCHES.update(reduced)
 
     printed = capsys.readouterr().out
     assert status == 0
@@ -215,14 +223,8 @@ def test_command_with_positions_prints_the_breakdown(tmp_path, capsys):
     write_positions(positions, places, {"label0x": "out_a", "label1x": "vddpa_a", "label2x": "vss"})
     regions = tmp_path / "regions.json"
     regions.write_text('{"columns": [0, 0, 10, 10], "stacks": {"out_a": [], "vddpa_a": [], "vss": []}}')
-    reduced = dict(strap.SWITCHES)
-    strap.SWITCHES.clear()
-    strap.SWITCHES.update({key: reduced[key] for key in ("pull_up_a", "pull_down_a")})
-    try:
+    with branch_a_only():
         status = strap.main([str(netlist), "--places", str(positions), "--regions", str(regions)])
-    finally:
-        strap.SWITCHES.clear()
-        strap.SWITCHES.update(reduced)
 
     printed = capsys.readouterr().out
     assert status == 0

@@ -5,7 +5,7 @@ constant-envelope phases of a modulated carrier, at +phi and -phi, and delivers 
 a 50 ohm antenna port at every corner from a single 1.62 to 1.98 V supply. Two voltage-mode class-D
 branches drive a single-ended Chireix combiner of one inductor and one capacitor, so the output
 amplitude goes as sin(phi) and drain efficiency stays high down to the compensation angle phi_c =
-26.6 degrees, 7.5 dB below the peak.
+26.6 degrees, 7.4 dB below the peak at tt. The IP carries its own decoupling array on each supply.
 
 ## Block diagram
 
@@ -15,6 +15,10 @@ amplitude goes as sin(phi) and drain efficiency stays high down to the compensat
                      lag load                                                    |
  in_b --> rx --> taper -----> lag --> core B --> out_b --> L_rb ------ C_B ------+
  (-phi)
+
+ vddpa --+--> vddpa_a (core A output pmos)      vdd --+--> rx, taper, lag, final drivers
+         +--> vddpa_b (core B output pmos)            +--> babrix_decap --> vss
+         +--> babrix_decap --> vss
 ```
 
 | block | function |
@@ -22,8 +26,9 @@ amplitude goes as sin(phi) and drain efficiency stays high down to the compensat
 | rx (babrix_rx) | AC-coupled receiver: 0.5 pF MIM coupling, inverter self-biased at its threshold by a 41 kohm poly resistor |
 | taper (babrix_taper) | four inverters at a fan-out near 4 |
 | lag (babrix_lag) | buffer into the core, with a gate load on branch A's input that delays branch A so that the output cancels at phi = 0 |
-| babrix_core | both branches' split final drivers and CMOS output inverters (2.4 mm PMOS and 0.88 mm NMOS a branch), drawn as one common-centroid array |
-| babrix_net | path A is a series resonator (0.5 nH, 62 pF) and L_M (7.07 nH), path B is 0.5 nH and C_B (4.13 pF), and every inductor is a lumped model with Q = 14, outside the drawn core |
+| babrix_core | both branches' split final drivers and CMOS output inverters (2.4 mm PMOS and 0.88 mm NMOS a branch), drawn as one row of eight unit slices, ABBAABBA, with each branch's output PMOS on its own rail (vddpa_a, vddpa_b), which the top cell joins to vddpa |
+| babrix_decap | on-die decoupling of MOS capacitance (nfet_01v8) under MIM capacitors, 345 pF and 0.14 ohm at tt, one array between vddpa and vss abutting the core's north edge and one between vdd and vss abutting its west edge |
+| babrix_net | path A is a series resonator (0.5 nH, 62 pF) and L_M (7.07 nH), path B is 0.5 nH and C_B (4.13 pF), and every inductor is a lumped model with Q = 14, outside the drawn blocks |
 
 The branches see 16 ohm at the peak (R_OUT), which sets X = omega_0 L_M = 40 ohm and phi_c =
 asin(sqrt(2 R_OUT / R_L)) / 2. Output power follows P_OUT = 2 V_O^2 R_L sin^2(phi) / X^2 with the
@@ -36,9 +41,30 @@ losses of the network on top.
 | in_a | input | vdd | branch A phase (+phi) at 900 MHz, 0 dBm available from 50 ohm, AC coupled on chip |
 | in_b | input | vdd | branch B phase (-phi), otherwise as in_a |
 | out | output | vddpa | antenna port into 50 ohm, which needs a DC path to vss through the load or the matching network |
-| vdd | supply | | receivers, tapers, lag buffers and final drivers |
-| vddpa | supply | | output inverters only |
-| vss | ground | | common ground of both supplies |
+| vdd | supply | | receivers, tapers, lag buffers and final drivers, and one decoupling array |
+| vddpa | supply | | output inverters of both branches, and one decoupling array |
+| vss | ground | | common ground of both supplies and both arrays |
+
+The level above joins each supply and output port of a drawn block along the whole spine or edge
+that carries it. The ports of the drawn blocks are:
+
+| block | port | layer | spine or edge |
+|---|---|---|---|
+| babrix_core | vss | met3 | 14 um spine along the north edge, under vddpa_a |
+| babrix_core | vddpa_a | met4 | the same spine, stacked over vss |
+| babrix_core | vddpa_b | met5 | the same spine, stacked over vddpa_a |
+| babrix_core | out_a | met5 | 9 um spine along the south edge |
+| babrix_core | out_b | met5 | 9 um spine along the south edge, south of out_a |
+| babrix_core | vdd | met4 | 7.2 um band over the driver row, along the whole block to the west edge |
+| babrix_core | in_a, in_b | met2 | 0.4 um buses in the signal channel south of the slices |
+| babrix_decap | supply | met5 over met4 | planes along the whole south edge |
+| babrix_decap | vss | met3 | plane along the whole south edge |
+
+The met4 and met5 spines stop 1.6 um short of the core's west edge, where only vdd (met4) and vss
+(met3) meet the vdd array. The pin shapes and labels mark 2 um at the middle of each spine and of
+the array's south edge, and the west ends of vdd's band and of the input buses, so the level above
+must join the spine metal itself and not the pin shape alone. pg_a, pg_b, ng_a and ng_b are labelled
+on met2 beside the inputs for the benches' probes and are not ports.
 
 ## Absolute maximum ratings
 
@@ -47,18 +73,28 @@ Operation beyond these limits was not simulated, and the device models are not d
 | parameter | limit | note |
 |---|---|---|
 | vdd, vddpa | 1.98 V | vddpa must never exceed vdd, or the output PMOS is not fully off |
-| drain-source and gate-source voltage of the output devices | 1.95 V | the range to which the kit documents its models (see Device voltages) |
+| voltage between any two terminals of the output devices and of the arrays' MOS capacitors | 1.95 V | the range to which the kit documents its models (see Device voltages) |
 | temperature | -40 to 85 C | the simulated range |
 | input level | 0 dBm available at each input | the level of every bench |
 
 ### Device voltages
 
 During the dead time of the split driver the load current moves the output drains beyond the rails
-(drain excursion). With ideal supplies the output devices see up to 2.06 V drain-source and 2.02 V
-gate-source at ff_cold (1.98 V, -40 C), above the kit's documented 1.95 V. The excursion stays at or
-below 0.08 V at peak at every corner, and at phi_c it reaches 0.113 V at ss_cold against the
-project's 0.1 V bound. Without decoupling on the die the device voltages reach 2.51 V at tt (package
-study). Hot-carrier ageing at these voltages has not been assessed.
+(drain excursion). With ideal supplies the output devices see up to 2.06 V drain-source and 2.03 V
+gate-source at ff_cold (1.98 V, -40 C). Through the package (1 nH and 0.1 ohm in each supply and
+ground bond wire, with the IP's decoupling arrays) they see up to 2.079 V drain-source and 2.007 V
+gate-source at ff_cold, against the project rows' 2.08 V, which is the highest supply of 1.98 V plus
+the 0.1 V bound on the excursion. Both are above the kit's documented 1.95 V.
+
+With ideal supplies the excursion stays at or below 0.083 V at peak at the four sign-off corners, and
+at phi_c it reaches 0.118 V at ss_cold against the project's 0.1 V bound. Through the package the
+excursion at peak reaches 0.107 V at ss_hot and 0.104 V at ss_cold. The vss bond wire carries the
+load's return current, which no decoupling on the die bypasses. No row bounds the excursion through
+the package, while the package rows bound the device voltages.
+
+The thin gate oxide of the decoupling arrays holds the full supply for as long as the IP is powered,
+up to 1.98 V at ff_cold, 30 mV above 1.95 V. Hot-carrier ageing and gate-oxide life at these voltages
+have not been assessed.
 
 ## Recommended operating conditions
 
@@ -70,19 +106,28 @@ study). Hot-carrier ageing at these voltages has not been assessed.
 | carrier frequency | | 900 | | MHz |
 | available input power at in_a and in_b, from 50 ohm | | 0 | | dBm |
 | load at out | | 50 | | ohm |
-| decoupling, vddpa to vss and vdd to vss, on the die side of the bond wires | 300 | | | pF |
-| series resistance of that decoupling | | | 0.3 | ohm |
-| loop inductance of that decoupling | | | 20 | pH |
 
-The IP holds no decoupling of its own. A study with 1 nH and 0.1 ohm in each supply bond wire found
-that 300 pF on each supply pair keeps every row at tt, the null within 2.2 dB of its ideal-supply
-figure, and output power 0.18 dB below it. With 30 pF the typical null falls to 22.2 dB and the
-device voltages to 2.14 V, and with none to 16.1 dB and 2.51 V. The package study records the ESR,
-loop and ground-wire sensitivities.
+### Decoupling and package
+
+The IP carries one decoupling array between vddpa and vss and one between vdd and vss, each beside
+the output core. Each array holds 334 pF at ss_hot, its lowest, 345 pF at tt and 353 pF at ss_cold,
+with 0.13 to 0.14 ohm of series resistance at 900 MHz. The loop from the output stage through its
+supply straps to the array and back through vss is estimated from the drawn geometry at 1.0 pH for
+vddpa, against a budget of 20 pH, and at 64 pH for vdd, which has no budget. Magic extracts no
+inductance, so both loops are estimates (scripts/loop_inductance.py, `make extract`).
+
+The package benches of the sign-off put 1 nH and 0.1 ohm in each supply and ground bond wire (vdd,
+vddpa and vss) with nothing else between the wires and the IP. The arrays sit behind their estimated
+loop inductance with the series resistance of their extraction, and out, in_a and in_b have no bond
+wire. With this package the output power at 90 degrees stays at or above 15.94 dBm at every corner,
+the null at tt is 46.9 dB, and the device voltages are those of Device voltages. The sign-off run
+simulates no other package, and it runs the null through the package at tt only.
 
 ## Electrical characteristics
 
-Conditions are the four sign-off corners with vddpa equal to vdd and ideal supplies.
+Conditions are the four sign-off corners with vddpa equal to vdd and ideal supplies, except the rows
+marked as through the package. The core alone runs at tt, ss_hot and ff_cold and the decoupling
+array alone at tt, ss_hot and ss_cold, the corners of their own configurations.
 
 | corner | process | vdd, vddpa | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -91,47 +136,67 @@ Conditions are the four sign-off corners with vddpa equal to vdd and ideal suppl
 | ss_cold | slow | 1.62 V | -40 C | high |
 | ff_cold | fast | 1.98 V | -40 C | low |
 
-Every figure of this datasheet without another run named comes from `.ci/run` in a fresh clone of
-commit 93ae3d1 (its `signoff run signoff/babrix.toml` and `signoff run signoff/babrix_core.toml`), on
-2026-12-21. The source column says what made each figure:
+Every figure of this datasheet without another run named comes from the sign-off run of commit
+55adc9b on 2026-12-22, which is `signoff run` on signoff/babrix.toml, signoff/babrix_core.toml,
+signoff/babrix_core_rc.toml and signoff/babrix_decap.toml. The source column says what made each
+figure:
 - extracted figures simulate the whole amplifier in ngspice with the drawn core from its C-only
-  extraction (parallel fingers merged) and the other blocks as schematics.
+  extraction (parallel fingers merged), the decoupling arrays from their RC extraction (parallel
+  devices merged and each port's series resistance lumped), and the other blocks as schematics. The
+  core-alone row simulates the core's C-only extraction with the network as its load.
+- extracted, RC figures simulate one drawn block alone from Magic's RC extraction, the core with the
+  network as its load and the decoupling array driven across its two ports.
 - schematic figures simulate the receiver alone.
 - model figures come from the behavioural model, run by the model bench at each corner.
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | unit | source |
 |---|---|---|---|---|---|---|
-| output power at phi = 90 deg | 17.71 | 16.06 | 16.86 | 18.16 | dBm | extracted |
-| output power at phi_c | 10.26 | 8.31 | 9.05 | 11.14 | dBm | extracted |
-| drain efficiency at 90 deg (fundamental over vddpa power) | 68.9 | 65.9 | 71.4 | 67.5 | % | extracted |
-| drain efficiency at phi_c | 41.2 | 36.6 | 42.9 | 39.2 | % | extracted |
-| total supply power at 90 deg | 133.8 | 99.8 | 104.1 | 155.8 | mW | extracted |
-| PAE at 90 deg, on total supply power | 44.1 | 40.4 | 46.6 | 41.9 | % | extracted |
-| output power at 45 deg against 90 deg | -3.31 | -3.54 | -3.69 | -3.07 | dB | extracted |
-| null, fundamental at 90 deg over 0 deg | 47.0 | 23.35 | 22.69 | 23.50 | dB | extracted |
-| branch A lag at the drains, phi = 0 | 15.0 | 17.1 | 11.3 | 13.2 | ps | extracted |
-| drain excursion at 90 deg | 0.065 | 0.080 | 0.020 | 0.079 | V | extracted |
-| drain excursion at phi_c | 0.055 | 0.061 | 0.113 | 0.056 | V | extracted |
-| largest drain-source voltage, output devices | 1.86 | 1.70 | 1.64 | 2.06 | V | extracted |
+| output power at phi = 90 deg | 17.71 | 16.06 | 16.85 | 18.16 | dBm | extracted |
+| output power at phi_c | 10.26 | 8.31 | 9.07 | 11.14 | dBm | extracted |
+| drain efficiency at 90 deg (fundamental over vddpa power) | 68.8 | 65.7 | 71.3 | 67.3 | % | extracted |
+| drain efficiency at phi_c | 40.9 | 36.4 | 42.6 | 39.1 | % | extracted |
+| total supply power at 90 deg | 134.4 | 100.3 | 104.5 | 156.6 | mW | extracted |
+| PAE at 90 deg, on total supply power | 43.9 | 40.2 | 46.3 | 41.7 | % | extracted |
+| output power at 45 deg against 90 deg | -3.31 | -3.55 | -3.70 | -3.07 | dB | extracted |
+| null, fundamental at 90 deg over 0 deg | 47.6 | 23.34 | 22.69 | 23.50 | dB | extracted |
+| branch A lag at the drains, phi = 0 | 14.8 | 16.8 | 10.6 | 13.1 | ps | extracted |
+| drain excursion at 90 deg | 0.065 | 0.083 | 0.021 | 0.081 | V | extracted |
+| drain excursion at phi_c | 0.055 | 0.062 | 0.118 | 0.055 | V | extracted |
+| largest drain-source voltage, output devices | 1.87 | 1.70 | 1.64 | 2.06 | V | extracted |
+| largest gate-source voltage, output devices | 1.85 | 1.66 | 1.67 | 2.03 | V | extracted |
+| output power at 90 deg, through the package | 17.53 | 15.94 | 16.75 | 17.96 | dBm | extracted |
+| drain efficiency at 90 deg, through the package | 68.9 | 64.0 | 68.7 | 67.4 | % | extracted |
+| null, through the package | 46.9 | | | | dB | extracted |
+| drain excursion at 90 deg, through the package | 0.055 | 0.107 | 0.104 | 0.092 | V | extracted |
+| largest drain-source voltage, output devices, through the package | 1.861 | 1.727 | 1.714 | 2.079 | V | extracted |
+| largest gate-source voltage, output devices, through the package | 1.824 | 1.645 | 1.650 | 2.007 | V | extracted |
 | output switch resistance, largest, core alone | 1.38 | 1.74 | | 1.12 | ohm | extracted |
+| output switch resistance, largest, core alone with its straps | 2.09 | 2.46 | | 1.84 | ohm | extracted, RC |
+| decoupling array capacitance at 900 MHz | 345 | 334 | 353 | | pF | extracted, RC |
+| decoupling array series resistance at 900 MHz | 0.137 | 0.143 | 0.131 | | ohm | extracted, RC |
 | receiver loop phase margin | 93.3 | 91.1 | 92.9 | 95.6 | deg | schematic |
 | receiver bias start-up after the supply | 12.3 | 12.4 | 45.8 | 11.3 | ns | schematic |
 | output power at phi_c | 10.33 | 8.44 | 9.28 | 11.16 | dBm | model |
-| model against transistors at phi_c | 0.07 | 0.14 | 0.23 | 0.03 | dB | model |
-| AM-PM at phi_c against 90 deg | 0.76 | -7.37 | 9.12 | -7.43 | deg | model |
+| model against transistors at phi_c | 0.07 | 0.13 | 0.21 | 0.03 | dB | model |
+| AM-PM at phi_c against 90 deg | 0.76 | -7.33 | 9.15 | -7.43 | deg | model |
+
+Through the package, drain efficiency is taken on the vddpa power at the board side of the bond
+wire, so the loss in the wires counts against the IP, and the device voltages and the excursion are
+taken against the die's vddpa and vss. On the RC extraction the largest switch of the core is branch
+B's pull-up at every corner, and on the C-only extraction the pull-ups of both branches are equal.
 
 At typical the output follows sin^2(phi) within 0.17 dB from 60 to 90 degrees (extracted). In 20
-mismatch samples at tt the null stays between 30.4 and 50.6 dB (extracted). The null at the
+mismatch samples at tt the null stays between 30.5 and 51.4 dB (extracted). The null at the
 capacitance corners is bounded near 24 dB by the MIMs' process spread against fixed inductors, which
-detunes path B (see Out-of-reach rows).
+detunes path B (see Out-of-reach rows and open items).
 
 ![output power and drain efficiency against phi](plots/power_efficiency.png)
 
 The plots of this datasheet are drawn by scripts/datasheet_plots.py (`make plots`) from the runs
 named above. The curves are the model at each corner, and the dots are the whole-amplifier benches
 with the extracted core (the sweep and law benches at tt, and the peak, phi_c, 45 degree and null
-runs at each corner). The model reads drain efficiency 1 to 4 points low, because it takes the
-switching power with the drains open at every phi.
+runs at each corner). The model reads drain efficiency up to about 5 points low (ss_cold at 45
+degrees), because it takes the switching power with the drains open at every phi.
 
 ## Harmonics
 
@@ -140,12 +205,13 @@ Their absolute level hardly changes with phi, so the level in dBc rises as the c
 
 | harmonic | at 90 deg, tt (dBc) | at phi_c, tt (dBc) | highest level at the port, any corner (dBm) | where | rejection needed for -30 dBm |
 |---|---|---|---|---|---|
-| H2, 1.8 GHz | -28.6 | -21.8 | -4.4 | ss_cold, 90 deg | 25.6 dB |
-| H3, 2.7 GHz | -16.0 | -8.6 | +3.0 | ff_cold, 90 deg | 33.0 dB |
-| H5, 4.5 GHz | -22.3 | -14.7 | -3.0 | ff_cold, phi_c | 27.0 dB |
+| H2, 1.8 GHz | -28.3 | -21.3 | -4.1 | ss_cold, phi_c | 25.9 dB |
+| H3, 2.7 GHz | -16.1 | -8.6 | +2.9 | ff_cold, 90 deg | 32.9 dB |
+| H5, 4.5 GHz | -22.4 | -14.7 | -3.0 | ff_cold, phi_c | 27.0 dB |
 
-The levels are from the peak and phic benches (extracted), at the four corners. The fourth and
-sixth and higher harmonics are not reported. A radio must place a filter between out and the
+The levels are from the peak and phic benches (extracted), at the four corners, and each is the
+output power plus its level in dBc. The package benches stay below these highest levels. The fourth
+and sixth and higher harmonics are not reported. A radio must place a filter between out and the
 antenna that rejects these harmonics by the difference between their level and its own spurious
 limit. The table works it out for an example limit of -30 dBm. The filter's loss at 900 MHz comes off
 the output power.
@@ -169,8 +235,8 @@ not included.
 | share of the timing noise from the receiver's feedback resistor | 2.1 | 3.0 | 8.6 | 1.8 | % | model, estimate |
 
 The floor goes as 1 / sin^2(phi), 6 dB higher for every halving of the output amplitude. The
-receiver and the first taper stage, whose noise is mostly flicker noise, carry most of the jitter at
-tt. The feedback resistor's share shows that the kit's res_high_po makes thermal noise in ngspice.
+receiver makes 53 % of the timing noise at tt. The feedback resistor's share shows that the kit's
+res_high_po makes thermal noise in ngspice.
 
 ## Linearity
 
@@ -198,14 +264,14 @@ The linearity figures run a 16-QAM signal through the model at each corner:
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | unit | source |
 |---|---|---|---|---|---|---|
-| EVM without predistortion | 0.76 | 4.18 | 4.32 | 3.76 | % | model |
+| EVM without predistortion | 0.74 | 4.18 | 4.28 | 3.76 | % | model |
 | EVM with predistortion | 0.001 | 0.11 | 0.33 | 0.31 | % | model |
-| ACPR without predistortion | -45.7 | -31.3 | -31.1 | -32.2 | dBc | model |
+| ACPR without predistortion | -45.8 | -31.3 | -31.2 | -32.2 | dBc | model |
 | ACPR with predistortion | -51.9 | -50.8 | -46.6 | -47.0 | dBc | model |
-| worst mismatch sample: null | 30.1 | 21.6 | 22.0 | 23.4 | dB | model |
-| worst mismatch sample: branch A delay | 3.40 | 4.87 | -4.22 | -1.43 | deg | model |
-| EVM with predistortion, worst mismatch sample | 1.68 | 2.38 | 1.75 | 0.75 | % | model |
-| ACPR with predistortion, worst mismatch sample | -39.1 | -36.0 | -38.3 | -44.0 | dBc | model |
+| worst mismatch sample: null | 30.2 | 21.7 | 22.0 | 23.4 | dB | model |
+| worst mismatch sample: branch A delay | 3.41 | 4.89 | -4.14 | -1.41 | deg | model |
+| EVM with predistortion, worst mismatch sample | 1.68 | 2.39 | 1.72 | 0.74 | % | model |
+| ACPR with predistortion, worst mismatch sample | -39.1 | -36.0 | -38.5 | -44.0 | dBc | model |
 
 The table for each corner is built from the model of that corner, and the predistortion removes
 nearly all of the error, since the model is memoryless and the table is its inverse. The residual
@@ -229,32 +295,91 @@ and 1:
 
 in_a leads in_b by 2 phi. With the inputs the other way round the amplifier still makes an output,
 but the combiner's compensation then works against it and drain efficiency at phi_c falls, so the
-order matters. The receivers are AC coupled
-and settle within 46 ns of the supply reaching 90 % (45.8 ns at ss_cold). For linear modulation,
-apply the predistortion of the Linearity section, built at the part's own corner, to the wanted
-amplitude and phase before the split. The null floor limits the smallest amplitude to about 23 dB
-below the peak at the capacitance corners and 45 dB at typical.
+order matters. The receivers are AC coupled and settle within 46 ns of the supply reaching 90 %
+(45.8 ns at ss_cold). For linear modulation, apply the predistortion of the Linearity section, built
+at the part's own corner, to the wanted amplitude and phase before the split. The null floor limits
+the smallest amplitude to about 23 dB below the peak at the capacitance corners and to about 46 dB at
+typical, where the model that builds the table reads 45.7 dB and the transistors 47.6 dB.
 
 ## Out-of-reach rows and open items
 
 | row | limit | best figure | reason |
 |---|---|---|---|
-| null at every corner | at least 25 dB | 23.35, 22.69, 23.50 dB at ss_hot, ss_cold, ff_cold | the MIMs move by +11.5 % or -11 % against fixed inductors, which detunes path B and bounds the null below 24.9 dB (three attempts recorded) |
+| null at every corner | at least 25 dB | 23.34, 22.69 and 23.50 dB at ss_hot, ss_cold and ff_cold | the MIMs move by +11.5 % or -11 % against fixed inductors, which detunes path B and bounds the null below 24.9 dB (three attempts recorded) |
 | drain-efficiency maximum within 10 deg of phi_c | at most 10 deg | 20 deg, on the sweep's edge | drain switching loss and branch B's harmonics do not depend on phi, so efficiency keeps rising past phi_c (three attempts recorded) |
-| drain excursion at phi_c (project row) | at most 0.1 V | 0.113 V at ss_cold | a shorter dead time costs the efficiency row at phi_c (four attempts recorded) |
-| wiring capacitance on out_a and out_b (architecture budget) | 0.3 pF each | 0.78 and 0.77 pF | coupling between the fingers' source and drain strips |
-| strap resistance a branch (architecture budget) | 0.1 ohm | 0.93 ohm pull-up, 1.17 ohm pull-down | the met5 output fingers and the supply spines, which cost 0.7 dB and 6 points at peak on the RC netlist at tt, where every row still holds |
+| drain excursion at phi_c (project row) | at most 0.1 V | 0.118 V at ss_cold | a shorter dead time of the split driver reaches 0.1 V only by giving up the efficiency row at phi_c (four attempts recorded) |
+| output switch resistance on the RC extraction (core_ron) | at most 1.8 ohm | 2.09, 2.46 and 1.84 ohm at tt, ss_hot and ff_cold | the access through the fingers' diffusion and contacts adds about 0.53 ohm to each pull-up, so the row needs about 3.2 mm of PMOS, which costs the efficiency row at phi_c (three attempts recorded) |
+| strap resistance a branch (architecture budget) | 0.1 ohm | metal straps of 0.14 to 0.21 ohm a switch, plus 0.53 to 0.62 ohm of access through the fingers' diffusion and contacts | the access falls only as the switch widens, and wider metal adds wiring capacitance on the outputs |
+| wiring capacitance on out_a and out_b (architecture budget) | 0.3 pF each | 0.80 and 0.82 pF | 475 fF of out_a's lies between out_a and its rail, mostly the coupling between the PMOS fingers' source and drain strips and of the output plate over the rail |
 
 The first two rows are recorded as out of reach in the locked limits and are still simulated and
-printed. Every open item stands on the pending list (signoff/pending) with its figures and the run
-that made them.
+printed. signoff/babrix.toml ends SIGNOFF OPEN on the first three rows and on the rows of the supply
+switching mode, and signoff/babrix_core_rc.toml on core_ron. signoff/babrix_core.toml and
+signoff/babrix_decap.toml end SIGNOFF PASS. The strap and wiring figures are from `make extract` of
+commit 13dd96d, whose layout is that of 55adc9b.
+
+The signed-off figures simulate the core's C-only extraction, which leaves out the straps. The whole
+amplifier on the merged netlist with each switch's strap resistance lumped in series misses the null
+floor at ss_cold (22.05 dB against 22.6 dB) and excursion_peak at ff_cold (0.104 V against 0.1 V). A
+longer lag for branch A meets the floors on that netlist but lowers drain efficiency at phi_c to
+34.2 % at ss_hot, below its 35 % row. The C-only netlist therefore stays the signed-off one, and three
+attempts are recorded (`signoff sim` on the lumped netlist of commit 13dd96d, 2026-12-22).
+
+The supply switching mode (the rail switches, their logic and its benches) is not built yet, and its
+rows print as not measured. Every open item stands on the pending list (signoff/pending) with its
+figures and the run that made them.
 
 ## Layout
 
 ![babrix_core](layout.png)
 
-babrix_core measures about 140 by 110 um (15,107 um2). Each branch is four unit slices, placed ABBA
-over BAAB with dummy columns, guard rings and wells tied inside the block. It is clean in the kit's
-KLayout DRC deck and Magic's full rules, and matches its schematic in netgen. The rest of the IP is
-not drawn in this release: the receivers, tapers and lag stages are small and covered by wire-load
-estimates, and the network's inductors and MIM capacitors are placed by the integrator.
+babrix_core measures 188.2 by 91.0 um (17,130 um2). Each branch is four unit slices, and the eight
+slices stand in one row, ABBAABBA, with a dummy column at each end, so that a linear gradient along
+the row acts equally on both branches. From south to north a slice holds the driver PMOS row in a vdd
+well, four output PMOS rows in the well of its branch's rail and two output NMOS rows. Each device
+type has its own guard ring, and every well and the substrate are tied inside the block. Each
+branch's rail runs on met3 over its PMOS rows, under the met5 output plate, and on met4 over the
+NMOS rows, above vss on met3, to the spines on the north edge, so that the output stage's current
+loop runs in stacked planes from the devices to the vddpa array. The outputs rise through via
+stacks to met5 plates and run south on met5 stripes to their spines.
+
+![babrix_decap](decap.png)
+
+babrix_decap measures 207.75 by 217.4 um (45,165 um2). It holds 7 by 10 unit cells, each with 12
+nfet_01v8 fingers of W = 20 um and L = 2 um (gate on the supply, source, drain and body on vss) under
+a 1.04 pF cap_mim_m3_1 unit, so 840 fingers and 70 MIM units in all, 7.6 fF/um2 of outline. A p-tap
+column in each cell ties the substrate. The supply planes on met4 and met5 lie over the vss plane on
+met3, and all three reach the whole south edge.
+
+In the floorplan the vddpa array's south edge abuts the core's north edge, centred, and the vdd
+array, turned 90 degrees counter-clockwise, abuts the core's west edge with its south edge, centred.
+The loop estimates assume this placement. The top level that joins the core and the arrays is not
+drawn in this release. The receivers, tapers and lag stages are not drawn either, since they are
+small and covered by wire-load estimates. The network's inductors are lumped models outside the drawn
+blocks, and C_ra and C_B are schematic MIM arrays.
+
+| check | babrix_core | babrix_decap |
+|---|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | zero errors | zero errors |
+| LVS, netgen against the schematic, parallel devices merged | match, 48 devices and 8 ports | match, 2 devices and 2 ports |
+| extraction in the sign-off | C-only (signoff/babrix_core.toml) and RC (signoff/babrix_core_rc.toml) | RC (signoff/babrix_decap.toml) |
+| wiring capacitance | 3.8 pF over all nets | 8.7 pF between supply and vss |
+
+Density and antenna rules are not run on either block.
+
+The output switches see their straps only on the RC extraction. The core bench reads the largest
+switch at 1.38, 1.74 and 1.12 ohm at tt, ss_hot and ff_cold on the C-only extraction and at 2.09, 2.46
+and 1.84 ohm on the RC extraction. scripts/strap_resistance.py draws 1 A evenly from the terminals of
+a switch's fingers on one net of the RC extraction, returns it at the port's label, and takes the
+mean voltage of the terminals as the switch's series resistance (`make extract`, commit 13dd96d):
+
+| switch | straps in all (ohm) | access through diffusion and contacts (ohm) | metal (ohm) |
+|---|---|---|---|
+| branch A pull-up | 0.67 | 0.53 | 0.14 |
+| branch B pull-up | 0.72 | 0.53 | 0.20 |
+| branch A pull-down | 0.77 | 0.62 | 0.15 |
+| branch B pull-down | 0.83 | 0.62 | 0.21 |
+
+Branch B's metal is 0.055 to 0.06 ohm above branch A's, for its output's via4 steps and the met4
+bridge under out_a's spine, and its supply's step to met5. The straps and the wiring on out_a and
+out_b miss their architecture budgets (Out-of-reach rows and open items).

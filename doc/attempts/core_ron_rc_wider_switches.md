@@ -19,7 +19,7 @@ branch's rail ran on met4 under the met5 output plate over the pmos rows.
 | output power at 90 deg, C-only (dBm) | 17.78 | 16.13 | |
 
 The wiring on the outputs rose to 994 and 1020 fF. The row was met at tt and ff_cold but not at ss_hot,
-and drain efficiency at phi_c fell 4.2 points below the first core's at ss_hot, 2.8 points under its
+and drain efficiency at phi_c fell 4.4 points below the first core's at ss_hot, 2.8 points under its
 row, from the switches' own drain capacitance and the output plate over the rail.
 
 ## Run

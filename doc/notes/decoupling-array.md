@@ -1,6 +1,6 @@
 # The decoupling array
 
-babrix_decap is one array of decoupling between a supply and vss. The top cell will place it twice,
+babrix_decap is one array of decoupling between a supply and vss. The top cell places it twice,
 between vddpa and vss on the output core's north edge and, turned, between vdd and vss on its west
 edge. Each array is MOS capacitance (nfet_01v8 with its gate on the supply and source, drain and body
 on vss) with cap_mim_m3_1 units above it, drawn by layout/babrix_decap.py and described for LVS by
@@ -8,8 +8,8 @@ cells/babrix_decap.spice.
 
 | port | layer | description |
 |---|---|---|
-| supply | met5, over met4 | the decoupled supply, labelled at the middle of the south edge |
-| vss | met3 | ground, labelled at the same point |
+| supply | met5, over met4 | the decoupled supply, its pin along the whole south edge and its label at the edge's middle |
+| vss | met3 | ground, its pin and label as the supply's |
 
 The south edge is the one that abuts the core. The supply planes (met4 and met5) and the vss plane
 (met3) reach it along its whole length.
@@ -83,7 +83,7 @@ ff_cold row of the results table is the only run of the array at that voltage.
 ## Merged netlist
 
 A whole-amplifier run with Magic's netlist of two or three arrays would carry 910 devices and about
-23,000 resistors each. `make decap` runs `signoff extract signoff/babrix_decap.toml babrix_decap`,
+23,000 resistors each. `make extract` runs `signoff extract signoff/babrix_decap.toml babrix_decap`,
 which writes Magic's RC extraction to build/extracted/babrix_decap.spice, and then babrix.extraction
 with --lump, which writes build/merged/babrix_decap.spice. The fingers are merged into 17 parts of
 at most 1 mm and the MIM units into one instance with m = 70. The fingers sit behind one resistor on
