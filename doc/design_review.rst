@@ -193,7 +193,8 @@ this project that covers it, and every finding left unmet stands on the pending 
        licon contacts, which no strap can shorten. The metal straps (0.14 to 0.21 ohm) still miss the
        budget, and core_ron on the RC extraction reads 2.46 ohm at ss_hot, because meeting it needs
        about 3.2 mm of pmos, which costs drain efficiency at phi_c. The whole amplifier on the merged
-       netlist with the straps lumped misses the ss_cold null floor and excursion_peak at ff_cold, and
+       netlist with the straps lumped misses the ss_cold null floor, and excursion_peak and
+       package_vds at ff_cold, and
        a longer lag that meets the floors costs de_phic at ss_hot, so the C-only netlist stays the
        signed-off one and the lumped figures are recorded beside it.
      - core_ron on signoff/babrix_core_rc.toml (pending, three attempts); ``make lumped`` and

@@ -147,8 +147,8 @@ pictures are made by scripts/layout_picture.py (`make picture`).
 
 The metal straps and the wiring still miss their budgets, and both stand on the pending list. The
 whole amplifier on the merged netlist with the strap resistance lumped in series meets every row
-that the C-only netlist meets except the null floor at ss_cold and excursion_peak at ff_cold, and a
-longer lag that meets the floor costs drain efficiency at phi_c, so the C-only netlist stays the
+that the C-only netlist meets except the null floor at ss_cold, excursion_peak and package_vds at
+ff_cold, and a longer lag that meets the floor costs drain efficiency at phi_c, so the C-only netlist stays the
 signed-off one and the lumped figures are recorded beside it (note RC extraction of the core). The
 notes The drawn core, The decoupling array, Supply loop inductance and Supply pins through a package
 give the details.

@@ -61,9 +61,9 @@ that carries it. The ports of the drawn blocks are:
 | babrix_decap | vss | met3 | plane along the whole south edge |
 
 The met4 and met5 spines stop 1.6 um short of the core's west edge, where only vdd (met4) and vss
-(met3) meet the vdd array. The pin shapes and labels mark 2 um at the middle of each spine and of
-the array's south edge, and the west ends of vdd's band and of the input buses, so the level above
-must join the spine metal itself and not the pin shape alone. pg_a, pg_b, ng_a and ng_b are labelled
+(met3) meet the vdd array. The pin shapes cover each spine and the array's south edge over their
+whole length, and the labels sit at their middles, where Magic puts a net's port node in an RC
+extraction. vdd's pin and the inputs' pins mark the west ends of their band and buses. pg_a, pg_b, ng_a and ng_b are labelled
 on met2 beside the inputs for the benches' probes and are not ports.
 
 ## Absolute maximum ratings
@@ -121,7 +121,11 @@ vddpa and vss) with nothing else between the wires and the IP. The arrays sit be
 loop inductance with the series resistance of their extraction, and out, in_a and in_b have no bond
 wire. With this package the output power at 90 degrees stays at or above 15.94 dBm at every corner,
 the null at tt is 46.9 dB, and the device voltages are those of Device voltages. The sign-off run
-simulates no other package, and it runs the null through the package at tt only.
+simulates no other package, and it runs the null through the package at tt only. The vss wire carries
+the load's return current, so a shorter vss path keeps more margin: with 0.5 nH in the vss wire (two
+bond wires) the drain-source voltage at ff_cold falls from 2.079 to 2.070 V and the excursion at ss_hot
+from 0.107 to 0.101 V, and with 0.25 nH to 2.063 V and 0.095 V (`make package` on commit 95811ba,
+2026-12-22). A package with at least two vss bond wires is recommended.
 
 ## Electrical characteristics
 
@@ -320,10 +324,12 @@ commit 13dd96d, whose layout is that of 55adc9b.
 
 The signed-off figures simulate the core's C-only extraction, which leaves out the straps. The whole
 amplifier on the merged netlist with each switch's strap resistance lumped in series misses the null
-floor at ss_cold (22.05 dB against 22.6 dB) and excursion_peak at ff_cold (0.104 V against 0.1 V). A
+floor at ss_cold (22.05 dB against 22.6 dB), excursion_peak at ff_cold (0.105 V against 0.1 V) and
+package_vds at ff_cold (2.088 V against 2.08 V). A
 longer lag for branch A meets the floors on that netlist but lowers drain efficiency at phi_c to
 34.2 % at ss_hot, below its 35 % row. The C-only netlist therefore stays the signed-off one, and three
-attempts are recorded (`signoff sim` on the lumped netlist of commit 13dd96d, 2026-12-22).
+attempts are recorded (`make lumped` and `signoff sim` on the lumped netlist of the layout of commit
+13dd96d, 2026-12-22).
 
 The supply switching mode (the rail switches, their logic and its benches) is not built yet, and its
 rows print as not measured. Every open item stands on the pending list (signoff/pending) with its

@@ -3,7 +3,8 @@
 The whole amplifier can stand on the merged netlist with each switch's strap resistance lumped in
 series only once every row met on the C-only netlist is met there too. On the redrawn core with the
 C-only design's lag and C_B, the lumped netlist misses the null floor at ss_cold (22.05 dB against
-22.6 dB) and excursion_peak at ff_cold (0.104 V against 0.1 V), and holds the ss_hot floor by 0.004 dB.
+22.6 dB), excursion_peak at ff_cold (0.105 V against 0.1 V) and package_vds at ff_cold (2.088 V against
+2.08 V), and holds the ss_hot floor by 0.0003 dB.
 The straps slow both branches' edges and take 6 ps off the A to B skew at tt (14.8 to 8.6 ps), as
 they did on the first core. This attempt set branch A's lag load and C_B's units again on the lumped
 netlist.

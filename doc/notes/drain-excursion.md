@@ -24,16 +24,24 @@ which cuts the excursion and gains efficiency margin at the same time:
 | design | excursion at peak, worst (V) | excursion at phi_c, worst (V) | de_phic, worst of the sign-off corners and ff_hot_162_lowrc (%) |
 |---|---|---|---|
 | first design, schematic (commit 9029bbe) | 0.158 (ss_hot) | 0.193 (ss_cold) | 37.0 (ss_hot, crossings not run) |
-| drawn core | 0.080 (ss_hot) | 0.113 (ss_cold) | 36.5 (ff_hot_162_lowrc) |
+| first drawn core | 0.080 (ss_hot) | 0.113 (ss_cold) | 36.5 (ff_hot_162_lowrc) |
+| redrawn core | 0.083 (ss_hot) | 0.118 (ss_cold) | 36.35 (ff_hot_162_lowrc) |
 
 With the later nmos turn-on the worst case moved to the other edge: at phi_c and ss_cold branch B's
-drain rises 0.113 V above vddpa after its pmos turns off and before its nmos turns on, and at peak and
-ss_hot the same edge gives 0.080 V. excursion_peak is met at the sign-off corners. excursion_phic stays on the pending list at 0.113 V, because the four recorded
+drain rises 0.118 V above vddpa after its pmos turns off and before its nmos turns on, and at peak and
+ss_hot the same edge gives 0.083 V on the redrawn core. excursion_peak is met at the sign-off corners.
+excursion_phic stays on the pending list at 0.118 V, because the four recorded
 attempts (Drain excursion: shorter dead time on both edges; earlier pmos turn-on only; faster split
 driver; dead time set again on the extracted core) reach 0.1 V at ss_cold only by giving up the
-efficiency row at phi_c. The figures of the drawn core are from `make crossings` on the extracted
-core (Corner crossings), and those of the first design from `signoff sim signoff/babrix.toml peak
-phic` on the design of commit 9029bbe, both on 2026-12-21.
+efficiency row at phi_c. The figures of the drawn cores are from `make crossings` on their extracted
+core (Corner crossings; commit b50f9e5 on 2026-12-21 and commit 95811ba on 2026-12-22), and those of
+the first design from `signoff sim signoff/babrix.toml peak phic` on the design of commit 9029bbe on
+2026-12-21.
+
+On the merged netlist with each switch's strap resistance lumped in series, the output strap carries
+the load current while the drain swings, and the excursion read at the output ports rises by up to
+24 mV, to 0.105 V at peak and ff_cold (RC extraction of the core). An earlier nmos turn-on there cut
+it by 1 mV only (Lumped straps: earlier nmos turn-on).
 
 A package model on the supply pins changes the picture: the bond wire in vss carries the load's
 return current, which no decoupling bypasses, and it adds to the swing (Supply pins through a package).

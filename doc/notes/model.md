@@ -56,35 +56,37 @@ the null comes out at 45.1 dB.
 
 ## Agreement with the transistors
 
-The figures below are from `.ci/run` in a fresh clone of commit 93ae3d1, whose `signoff run
-signoff/babrix.toml` ran the model bench and the transistor benches at every corner. The table is an
-excerpt of what `scripts/datasheet_plots.py --table` prints from that run's folders.
+The figures below are from the sign-off of commit 55adc9b on 2026-12-22, whose `signoff run
+signoff/babrix.toml` ran the model bench and the transistor benches at every corner with the redrawn
+core. The table is an excerpt of what `scripts/datasheet_plots.py --table` prints from that run's
+folders.
 
 | corner | phi (deg) | output power, transistors (dBm) | model (dBm) | drain efficiency, transistors (%) | model (%) | AM-PM, transistors (deg) | model (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | -29.27 | -27.38 | 0.0 | 0.0 | | |
-| tt | 6.565 | -1.98 | -1.73 | 3.6 | 3.6 | 2.76 | 2.48 |
-| tt | 16.565 | 6.22 | 6.35 | 21.0 | 20.3 | 1.09 | 1.08 |
-| tt | 26.565 | 10.26 | 10.33 | 41.2 | 38.9 | 0.89 | 0.76 |
-| tt | 45 | 14.40 | 14.46 | 61.9 | 60.0 | 0.55 | 0.34 |
-| tt | 90 | 17.71 | 17.75 | 68.9 | 67.8 | 0 | 0 |
-| ss_hot | 0 | -7.29 | -7.29 | 1.3 | 1.2 | | |
-| ss_hot | 26.565 | 8.31 | 8.44 | 36.6 | 33.5 | -7.63 | -7.37 |
-| ss_hot | 90 | 16.06 | 16.12 | 65.9 | 65.4 | 0 | 0 |
-| ss_cold | 0 | -5.84 | -6.20 | 1.8 | 1.6 | | |
-| ss_cold | 26.565 | 9.05 | 9.28 | 42.9 | 38.9 | 7.74 | 9.12 |
-| ss_cold | 90 | 16.86 | 16.98 | 71.4 | 67.2 | 0 | 0 |
-| ff_cold | 0 | -5.35 | -5.41 | 1.3 | 1.2 | | |
-| ff_cold | 26.565 | 11.14 | 11.16 | 39.2 | 37.8 | -7.22 | -7.43 |
-| ff_cold | 90 | 18.16 | 18.17 | 67.5 | 67.5 | 0 | 0 |
+| tt | 0 | -29.85 | -27.96 | 0.0 | 0.0 |  |  |
+| tt | 6.565 | -1.91 | -1.70 | 3.6 | 3.6 | 2.58 | 2.42 |
+| tt | 16.565 | 6.24 | 6.35 | 20.9 | 20.1 | 1.02 | 1.07 |
+| tt | 26.565 | 10.26 | 10.33 | 40.9 | 38.6 | 0.82 | 0.76 |
+| tt | 45 | 14.40 | 14.46 | 61.7 | 59.7 | 0.50 | 0.35 |
+| tt | 90 | 17.71 | 17.75 | 68.8 | 67.6 | -0.00 | 0.00 |
+| ss_hot | 0 | -7.28 | -7.28 | 1.2 | 1.2 |  |  |
+| ss_hot | 26.565 | 8.31 | 8.44 | 36.4 | 33.2 | -7.71 | -7.33 |
+| ss_hot | 90 | 16.06 | 16.12 | 65.7 | 65.2 | -0.00 | 0.00 |
+| ss_cold | 0 | -5.85 | -6.27 | 1.7 | 1.5 |  |  |
+| ss_cold | 26.565 | 9.07 | 9.28 | 42.6 | 38.4 | 7.48 | 9.15 |
+| ss_cold | 90 | 16.84 | 16.96 | 71.2 | 67.0 | -0.00 | 0.00 |
+| ff_cold | 0 | -5.34 | -5.41 | 1.3 | 1.2 |  |  |
+| ff_cold | 26.565 | 11.14 | 11.16 | 39.1 | 37.6 | -7.25 | -7.43 |
+| ff_cold | 90 | 18.16 | 18.17 | 67.4 | 67.4 | -0.00 | -0.00 |
 
-Output power agrees within 0.23 dB from phi_c to 90 degrees at every corner, which meets the
-specification's 0.5 dB at phi_c, and the null within 2 dB at tt and 0.4 dB elsewhere. The worst of
-the 20 mismatch samples gives a null of 30.1 dB in the model at tt, against 30.4 dB for the worst
-sample of the transistors' null_mismatch row. Drain efficiency comes out 1 to 4 points low, most at
+Output power agrees within 0.26 dB from phi_c to 90 degrees at every corner, which meets the
+specification's 0.5 dB at phi_c, and the null within 1.9 dB at tt and 0.4 dB elsewhere. The worst of
+the 20 mismatch samples gives a null of 30.2 dB in the model at tt, against 30.5 dB for the worst
+sample of the transistors' null_mismatch row. Drain efficiency comes out 1 to 5 points low, most at
 ss_cold, because the switching power is taken with the drains open at every phi, while the load
 current at the edges recovers part of the drain charge. The model's efficiency is therefore a lower
-bound and binds nothing.
+bound and binds nothing. On the first drawn core (`.ci/run` of commit 93ae3d1, 2026-12-21) the same
+comparison gave agreement within 0.23 dB and a worst mismatch null of 30.1 dB.
 
 ## Planted fault
 

@@ -25,7 +25,44 @@ note), of which 0.53 to 0.62 ohm is the access through the fingers' diffusion an
 out how the resistance spreads along the straps and the fingers, so on the first drawn core it gave
 about two thirds of the RC netlist's changes at tt.
 
-LUMPED_TABLE
+Every whole-amplifier row on both netlists, at tt, ss_hot, ss_cold and ff_cold:
+
+| figure | row | C-only (signed off) | lumped straps |
+|---|---|---|---|
+| output power at 90 deg (dBm) | at least 15 | 17.71, 16.06, 16.85, 18.16 | 17.35, 15.75, 16.46, 17.84 |
+| drain efficiency at 90 deg (%) | at least 45 | 68.8, 65.7, 71.3, 67.3 | 65.5, 62.9, 67.7, 64.4 |
+| drain efficiency at phi_c (%) | at least 35 | 40.9, 36.4, 42.6, 39.1 | 41.0, 36.5, 42.6, 39.5 |
+| null (dB) | 25; out of reach | 47.6, 23.34, 22.69, 23.50 | 34.5, 23.20, 22.05, 23.04 |
+| null floors at ss_hot, ss_cold, ff_cold (dB) | 23.2, 22.6, 23.0 | met | ss_cold missed |
+| null in 20 mismatch samples at tt (dB) | at least 25 | 30.5 to 51.4 | 28.3 to 49.6 |
+| A to B skew at phi = 0 (ps) | | 14.8, 16.8, 10.6, 13.1 | 8.6, 10.9, 4.6, 7.2 |
+| law error at tt (dB) | at most 1 | 0.17 | 0.07 |
+| total supply power at peak, tt (mW) | at most 250 | 134.4 | 131.4 |
+| efficiency maximum from phi_c, tt (deg) | 10; out of reach | 20 | 20 |
+| power at 45 deg over 90 deg (dB) | -4 to -2 | -3.31, -3.55, -3.70, -3.07 | -3.14, -3.38, -3.50, -2.92 |
+| PAE at peak (%), stretch | at least 35 | 43.9, 40.2, 46.3, 41.7 | 41.3, 38.1, 43.5, 39.5 |
+| model against transistors at phi_c (dB) | at most 0.5 | 0.07, 0.13, 0.21, 0.03 | 0.08, 0.14, 0.22, 0.03 |
+| model EVM after predistortion (%), stretch | at most 3 | 0.001, 0.11, 0.33, 0.31 | 0.02, 0.34, 0.41, 0.34 |
+| drain excursion at 90 deg (V) | at most 0.1 | 0.065, 0.083, 0.021, 0.081 | 0.074, 0.085, 0.025, 0.105 |
+| drain excursion at phi_c (V) | at most 0.1 | 0.055, 0.063, 0.118, 0.056 | 0.067, 0.070, 0.122, 0.076 |
+| output power at 90 deg through the package (dBm) | at least 15 | 17.53, 15.94, 16.75, 17.96 | 17.21, 15.62, 16.34, 17.68 |
+| null at tt through the package (dB) | at least 25 | 46.9 | 33.0 |
+| largest drain-source voltage through the package (V) | at most 2.08 | 1.861, 1.727, 1.714, 2.079 | 1.867, 1.729, 1.705, 2.088 |
+| largest gate-source voltage through the package (V) | at most 2.08 | 1.824, 1.645, 1.650, 2.007 | 1.820, 1.641, 1.650, 2.005 |
+
+The straps cost 0.3 to 0.4 dB of output power and about 3 points of drain efficiency at 90 degrees,
+and nothing at phi_c, where the currents are smaller. They slow both branches' edges and take 5 to
+6 ps off the A to B skew, so the C-only design's lag leaves 34.5 dB at tt and misses the ss_cold floor.
+The output strap carries the load current during the dead time, so the excursion read at the output
+ports rises by up to 24 mV, and with it the drain-source voltage through the package at ff_cold. The
+rows met on the C-only netlist and missed on the lumped one are the ss_cold null floor, excursion_peak
+at ff_cold and package_vds at ff_cold. Setting the lag and C_B again, an earlier nmos turn-on and a
+smaller pmos with a longer lag each trade one of these rows for another or for drain efficiency at
+phi_c (the three records titled Lumped straps in doc/attempts), so the C-only netlist stays the
+signed-off one.
+
+The C-only figures are the sign-off of commit 55adc9b, and the lumped ones `make lumped` on the same
+tree, 2026-12-22 (17 min of wall time, 49 min of CPU time, with other runs on the machine).
 
 ## Runs on the RC netlist
 
