@@ -115,16 +115,20 @@ class Drawing:
         self.cuts(cell, layer, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
 
     def label(self, cell, layer, text, x0, y0, x1, y1, along=None):
-        """A port's text at the box's middle, where Magic puts its node, and its pin on the box or
-        over all of the metal under the box along, for a pin that the level above joins along a bus."""
-        self.box(cell, layer, x0, y0, x1, y1)
-        pin = db.Region(db.Box(x0, y0, x1, y1))
-        if along is not None:
-            pin += db.Region(db.Box(*along)) & db.Region(cell.begin_shapes_rec(self.index[layer]))
-        cell.shapes(self.layout.layer(*PINS[layer])).insert(pin.merged())
-        for spec in (LABELS[layer], PINS[layer]):
-            cell.shapes(self.layout.layer(*spec)).insert(db.Text(text, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
+        label(self, cell, layer, text, x0, y0, x1, y1, along)
 
+
+
+def label(drawing, cell, layer, text, x0, y0, x1, y1, along=None):
+    """A port's text at the box's middle, where Magic puts its node, and its pin on the box or over
+    all of the metal under the box along, for a pin that the level above joins along a bus."""
+    drawing.box(cell, layer, x0, y0, x1, y1)
+    pin = db.Region(db.Box(x0, y0, x1, y1))
+    if along is not None:
+        pin += db.Region(db.Box(*along)) & db.Region(cell.begin_shapes_rec(drawing.index[layer]))
+    cell.shapes(drawing.layout.layer(*PINS[layer])).insert(pin.merged())
+    for spec in (LABELS[layer], PINS[layer]):
+        cell.shapes(drawing.layout.layer(*spec)).insert(db.Text(text, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
 
 def mos(drawing, name, kind, fingers, gate="top", tied=False):
     """A fingered device with sources on the even strips, its met2 source bus below the drain bus."""

@@ -7,6 +7,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+# ports labelled as the core's, so that both blocks draw their pins alike
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import babrix_core  # noqa: E402
+
 # array size in unit cells, each 28.85 um wide and 21.4 um tall
 COLUMNS = 7
 ROWS = 10
@@ -17,8 +21,6 @@ LAYERS = {
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "capm": (89, 44),
     "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
 }
-LABELS = {"met3": (70, 5), "met5": (72, 5)}
-PINS = {"met3": (70, 16), "met5": (72, 16)}
 
 # cut size and spacing, nm
 CUTS = {"licon": (170, 170), "mcon": (170, 190), "via1": (150, 170), "via2": (200, 200),
@@ -86,15 +88,7 @@ class Drawing:
                                      db.Vector(pitch, 0), db.Vector(0, pitch), columns, rows))
 
     def label(self, cell, layer, text, x0, y0, x1, y1, along=None):
-        """A port's text at the box's middle, where Magic puts its node, and its pin on the box or
-        over all of the metal under the box along, for a pin that the level above joins along a bus."""
-        self.box(cell, layer, x0, y0, x1, y1)
-        pin = db.Region(db.Box(x0, y0, x1, y1))
-        if along is not None:
-            pin += db.Region(db.Box(*along)) & db.Region(cell.begin_shapes_rec(self.index[layer]))
-        cell.shapes(self.layout.layer(*PINS[layer])).insert(pin.merged())
-        for spec in (LABELS[layer], PINS[layer]):
-            cell.shapes(self.layout.layer(*spec)).insert(db.Text(text, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
+        babrix_core.label(self, cell, layer, text, x0, y0, x1, y1, along)
 
 
 def unit(drawing):

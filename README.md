@@ -66,7 +66,8 @@ The drawn blocks' ports are pins along the whole spine or edge that the level ab
 
 The figures below were made by `signoff run` on each configuration in signoff/ on the tree of commit
 55adc9b, 2026-12-22: signoff/babrix.toml ended SIGNOFF OPEN, signoff/babrix_core.toml SIGNOFF PASS,
-signoff/babrix_core_rc.toml SIGNOFF OPEN and signoff/babrix_decap.toml SIGNOFF PASS. Every
+signoff/babrix_core_rc.toml SIGNOFF OPEN and signoff/babrix_decap.toml SIGNOFF PASS. `.ci/run` in a
+fresh clone of commit 1714437 repeated every figure exactly, with the same verdicts. Every
 whole-amplifier figure simulates the drawn core from its C-only extraction with parallel fingers
 merged and the decoupling arrays from their RC extraction with parallel devices merged and the series
 resistance lumped ("extracted" below), and the receivers, tapers, lag stages and network as
@@ -149,7 +150,9 @@ The metal straps and the wiring still miss their budgets, and both stand on the 
 whole amplifier on the merged netlist with the strap resistance lumped in series meets every row
 that the C-only netlist meets except the null floor at ss_cold, excursion_peak and package_vds at
 ff_cold, and a longer lag that meets the floor costs drain efficiency at phi_c, so the C-only netlist stays the
-signed-off one and the lumped figures are recorded beside it (note RC extraction of the core). The
+signed-off one and the lumped figures are recorded beside it (note RC extraction of the core). On
+Magic's RC netlist at tt the straps cost 0.41 dB of output power and 3.6 points of drain efficiency at
+90 degrees and leave the null at 27.5 dB, so every row at tt holds there (`make rc`, 2026-12-22). The
 notes The drawn core, The decoupling array, Supply loop inductance and Supply pins through a package
 give the details.
 

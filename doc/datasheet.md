@@ -142,7 +142,8 @@ array alone at tt, ss_hot and ss_cold, the corners of their own configurations.
 
 Every figure of this datasheet without another run named comes from the sign-off run of commit
 55adc9b on 2026-12-22, which is `signoff run` on signoff/babrix.toml, signoff/babrix_core.toml,
-signoff/babrix_core_rc.toml and signoff/babrix_decap.toml. The source column says what made each
+signoff/babrix_core_rc.toml and signoff/babrix_decap.toml. `.ci/run` in a fresh clone of commit
+1714437 repeated every figure exactly. The source column says what made each
 figure:
 - extracted figures simulate the whole amplifier in ngspice with the drawn core from its C-only
   extraction (parallel fingers merged), the decoupling arrays from their RC extraction (parallel
@@ -389,3 +390,8 @@ mean voltage of the terminals as the switch's series resistance (`make extract`,
 Branch B's metal is 0.055 to 0.06 ohm above branch A's, for its output's via4 steps and the met4
 bridge under out_a's spine, and its supply's step to met5. The straps and the wiring on out_a and
 out_b miss their architecture budgets (Out-of-reach rows and open items).
+
+On Magic's RC netlist of the core at tt, with the straps spread along the fingers, the whole
+amplifier gives 17.30 dBm and 65.2 % at 90 degrees (0.41 dB and 3.6 points under the C-only
+extraction), 42.2 % at phi_c and a null of 27.5 dB, so every row at tt holds there (`make rc` on the
+layout of commit 13dd96d, 2026-12-22, settling for 15 cycles).

@@ -45,7 +45,7 @@ vdd (met4) and vss (met3) may meet the vdd array.
 `signoff run signoff/babrix_core.toml` checks the block with the kit's KLayout deck and Magic's full
 rules (zero errors), matches it with netgen against cells/babrix_core.spice, which describes the same
 unit slices, and extracts it with Magic. `make extract` turns Magic's netlist of one device per finger
-(1,732 fingers and 84 dummy fingers) into the netlist that signoff/babrix.toml simulates, with the
+(1,648 fingers and 84 dummy fingers) into the netlist that signoff/babrix.toml simulates, with the
 parallel fingers merged into 12 devices (babrix/extraction.py).
 
 ## Strap resistance by segment

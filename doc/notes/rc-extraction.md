@@ -66,7 +66,42 @@ tree, 2026-12-22 (17 min of wall time, 49 min of CPU time, with other runs on th
 
 ## Runs on the RC netlist
 
-RC_TABLE
+`make rc` runs the peak, phic and null benches at tt on Magic's RC netlist of the core, 1,732
+fingers (84 of them dummies) with 45,827 resistors, through extra/rc.toml, which raises signoff's time-out. Each
+run settles for 15 cycles instead of 30 (the load fundamental settles to 0.01 % within 15 cycles at
+tt, and the settling check of the post script still applied). The null deck ran both its phi = 0 and
+phi = 90 runs.
+
+| figure at tt | C-only (signed off) | lumped straps | RC netlist | RC against C-only |
+|---|---|---|---|---|
+| output power at 90 deg (dBm) | 17.71 | 17.35 | 17.30 | -0.41 dB |
+| drain efficiency at 90 deg (%) | 68.8 | 65.5 | 65.2 | -3.6 points |
+| total supply power at peak (mW) | 134.4 | 131.4 | 130.6 | |
+| PAE at peak (%) | 43.9 | 41.3 | 41.1 | |
+| drain efficiency at phi_c (%) | 40.9 | 41.0 | 42.2 | +1.3 points |
+| output power at phi_c (dBm) | 10.26 | 10.25 | 10.45 | |
+| null, 90 deg over 0 deg (dB) | 47.6 | 34.5 | 27.5 | |
+| A to B skew at phi = 0 (ps) | 14.8 | 8.6 | 1.1 | |
+| drain excursion at 90 deg, at the ports (V) | 0.065 | 0.074 | 0.036 | |
+| drain excursion at phi_c, at the ports (V) | 0.055 | 0.067 | 0.035 | |
+| largest drain-source voltage (V) | 1.865 | 1.874 | 1.836 | |
+| H2, H3, H5 at 90 deg (dBc) | -28.3, -16.1, -22.4 | -28.1, -15.8, -22.1 | -26.5, -16.1, -23.1 | |
+| H2, H3, H5 at phi_c (dBc) | -21.3, -8.6, -14.7 | -21.2, -8.7, -14.9 | -19.3, -9.1, -15.8 | |
+
+Every row at tt holds on the RC netlist, null_typ (25 dB) among them at 27.5 dB, against 28.9 dB on
+the first drawn core's RC netlist. The straps cost 0.41 dB of output power and 3.6 points of drain
+efficiency at 90 degrees, against 0.69 dB and 6.0 points on the first drawn core, which misses the
+goal of drain efficiency at 90 degrees within 2 points of the C-only figure. Most of the loss is the
+access through the fingers' diffusion and contacts, which the redrawn straps can't shorten. The RC
+netlist spreads the strap resistance along the fingers and over both edges of each switch, so it
+slows the edges more than the lumped netlist does and takes 14 ps off the A to B skew, so branch A
+would need about 13 ps more lag for the deepest null at tt, as on the lumped netlist. The excursion is read at out_a and
+out_b, the ports, which the straps separate from the drains, so the drains themselves swing further
+than this figure shows.
+
+The runs were `make rc` on the layout of commit 13dd96d (the layout of every later commit), on a copy
+of that tree, 2026-12-22. The peak and phic runs took 49 min each and the null run 108 min, on one
+core each, with other runs on the machine.
 
 ## The first drawn core
 
