@@ -74,6 +74,17 @@ only 0.009 and 0.003 ohm to the MIM plates. Magic places each gate's terminal at
 finger, with 241 ohm of poly (5 squares) to either end, or 120 ohm a finger. A gate contacted at both
 ends has W R_sq / (12 L) = 40 ohm, so the extracted figure overstates the gates' part.
 
+## In the package
+
+The top cell carries one array between vddpa and vss and one between vdd and vss, each behind the
+estimated inductance of its loop to the core (1.0 pH and 64 pH, Supply loop inductance). With 1 nH and
+0.1 ohm in each supply and ground bond wire and no other decoupling, every package row of the sign-off
+holds at every corner: output power at 90 degrees at least 15.94 dBm, the null at tt 46.9 dB, and the
+output devices' drain-source voltage at most 2.079 V against 2.08 V at ff_cold. The package still
+needs a short vss path, which carries the load's return current that no decoupling bypasses: two vss
+bond wires bring the excursion through the package under 0.1 V at ss_hot (Supply pins through a
+package).
+
 ## Gate oxide
 
 The thin gate oxide holds the full supply for as long as the IP is powered, up to 1.98 V at ff_cold.
