@@ -464,16 +464,13 @@ def build():
         y0, y1 = bus_y(name)
         drawing.label(top, "met2", name, 300, y0, 900, y1)
 
-    pins = {"out_a": (WEST, out_a[0], width, out_a[1]), "out_b": (WEST, out_b[0], width, out_b[1]),
-            "vss": (0, spine[0], width, spine[1]), "vddpa_a": (WEST, spine[0], width, spine[1]),
-            "vddpa_b": (WEST, spine[0], width, spine[1]), "vdd": (0, vdd0, 1000, vdd1)}
-    stacks = {net: [] for net in pins}
+    stacks = {net: [] for net in ("out_a", "out_b", "vss", "vddpa_a", "vddpa_b", "vdd")}
     for kind, x, branch in columns:
         cell = unit if kind == "unit" else dummy
         nets = {"out": f"out_{branch.lower()}", "supply": f"vddpa_{branch.lower()}", "vss": "vss", "vdd": "vdd"}
         for role, boxes in cell.stacks.items():
             stacks[nets[role]] += [(x + x0, y0, x + x1, y1) for x0, y0, x1, y1 in boxes]
-    return drawing, top, {"pins": pins, "stacks": stacks, "columns": (0, 0, width, UNIT_TOP)}
+    return drawing, top, {"stacks": stacks, "columns": (0, 0, width, UNIT_TOP)}
 
 
 def main(argv):
@@ -482,10 +479,9 @@ def main(argv):
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(out))
 
-    # pin, column and via-stack boxes in um, for the strap resistance of the RC extraction
+    # column and via-stack boxes in um, for the strap resistance of the RC extraction
     um = lambda box: [value / 1000 for value in box]
-    regions = {"pins": {net: um(box) for net, box in regions["pins"].items()},
-               "stacks": {net: [um(box) for box in boxes] for net, boxes in regions["stacks"].items()},
+    regions = {"stacks": {net: [um(box) for box in boxes] for net, boxes in regions["stacks"].items()},
                "columns": um(regions["columns"])}
     out.with_suffix(".regions.json").write_text(json.dumps(regions) + "\n")
     return 0
