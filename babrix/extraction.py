@@ -140,7 +140,6 @@ def parse(text, cell, rc=False):
     return Netlist(name, ports, fingers, capacitors, units)
 
 
-
 def parameters(fields, first, required, where):
     """The key=value fields of an instance line from the given field on, with the required keys present."""
     values = {}
@@ -153,6 +152,7 @@ def parameters(fields, first, required, where):
     if missing:
         raise NetlistError(f"{where}: no {', '.join(missing)} on {fields[0]}")
     return values
+
 
 def finger(fields, where):
     if len(fields) < 6 or any("=" in field for field in fields[:6]):
@@ -214,9 +214,10 @@ def terminals(netlist, port):
     A MOS capacitor's bulk is left out, because in inversion its charge comes through source and drain.
     """
     nodes = []
-    for item, on_net in zip(netlist.fingers, on_nets(netlist).fingers):
-        if not is_dummy(on_net):
-            nodes += [node for node in (item.drain, item.gate, item.source) if straps.base(node) == port]
+    for item in netlist.fingers:
+        ends = (item.drain, item.gate, item.source)
+        if len({straps.base(node) for node in (*ends, item.bulk)}) > 1:
+            nodes += [node for node in ends if straps.base(node) == port]
     return nodes
 
 
