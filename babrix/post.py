@@ -13,6 +13,7 @@ PLAN = Path(__file__).resolve().parent.parent / "benches" / "plan.spice"
 LOAD_OHM = 50.0
 SETTLING_CYCLES = 5
 SETTLING_DB = 0.05
+SETTLING_PS = 0.1
 ORDER_DEG = 1.0
 SWEEP_OFFSETS_DEG = (-20, -15, -10, -5, 0, 5, 10, 15, 20)
 HARMONICS = (2, 3, 5)
@@ -81,6 +82,7 @@ def bench_phis(bench, phi_c):
         "peak": [90.0],
         "phic": [phi_c],
         "null": [0.0, 90.0],
+        "skew": [0.0],
         "am": [45.0, 90.0],
         "law": [60.0, 70.0, 80.0, 90.0],
         "sweep": [phi_c + offset for offset in SWEEP_OFFSETS_DEG],
@@ -130,7 +132,15 @@ def check_operating_point(folder):
         raise RunError(f"{log}: the operating point converged only by ngspice's transient fallback")
 
 
-def measure_window(folder, phi, plan):
+def last_two_windows(waveforms, f0, stop):
+    early = spectrum.between(waveforms, f0, stop - 2 * SETTLING_CYCLES / f0, stop - SETTLING_CYCLES / f0)
+    late = spectrum.whole_cycles(waveforms, f0, stop, SETTLING_CYCLES)
+    return early, late
+
+
+def measure_window(folder, phi, plan, settled_load=True):
+    """The last measure_cycles whole cycles; unless the load's settling is waived, its fundamental
+    must agree within SETTLING_DB over the last two windows."""
     f0 = plan["f0"]
     stop = (plan["settle_cycles"] + plan["measure_cycles"]) / f0
     path = folder / waveform_file(phi)
@@ -138,13 +148,13 @@ def measure_window(folder, phi, plan):
         raise RunError(f"{path} is missing, so phi {phi:g} deg was not run")
     waveforms = spectrum.load(path)
 
-    early = spectrum.between(waveforms, f0, stop - 2 * SETTLING_CYCLES / f0, stop - SETTLING_CYCLES / f0)
-    late = spectrum.whole_cycles(waveforms, f0, stop, SETTLING_CYCLES)
-    early_power = spectrum.fundamental(early, OUT, LOAD_OHM).power
-    late_power = spectrum.fundamental(late, OUT, LOAD_OHM).power
-    if not is_settled(early_power, late_power):
-        change = settling_db(early_power, late_power)
-        raise RunError(f"{path}: the load fundamental moves by {change:+.3f} dB between the last two {SETTLING_CYCLES}-cycle windows")
+    if settled_load:
+        early, late = last_two_windows(waveforms, f0, stop)
+        early_power = spectrum.fundamental(early, OUT, LOAD_OHM).power
+        late_power = spectrum.fundamental(late, OUT, LOAD_OHM).power
+        if not is_settled(early_power, late_power):
+            change = settling_db(early_power, late_power)
+            raise RunError(f"{path}: the load fundamental moves by {change:+.3f} dB between the last two {SETTLING_CYCLES}-cycle windows")
 
     window = spectrum.whole_cycles(waveforms, f0, stop, round(plan["measure_cycles"]))
     lead = spectrum.relative_phase_deg(window, IN_A, IN_B)
@@ -277,12 +287,27 @@ def phic_figures(windows, plan):
 
 def null_figures(windows, plan):
     null = windows[0.0]
-    phase_a = spectrum.fundamental(null, CORE_A, LOAD_OHM).phase_deg
-    phase_b = spectrum.fundamental(null, CORE_B, LOAD_OHM).phase_deg
     return {
         "ratio_db": null_ratio_db(load_power(windows[90.0]), load_power(null)),
-        "skew_ps": skew_s(phase_a, phase_b, plan["f0"]) / 1e-12,
+        "skew_ps": branch_skew_ps(null, plan["f0"]),
     }
+
+
+def branch_skew_ps(window, f0):
+    phase_a = spectrum.fundamental(window, CORE_A, LOAD_OHM).phase_deg
+    phase_b = spectrum.fundamental(window, CORE_B, LOAD_OHM).phase_deg
+    return skew_s(phase_a, phase_b, f0) / 1e-12
+
+
+def skew_figures(windows, plan):
+    """A to B skew at phi = 0, settled when the last two windows agree within SETTLING_PS."""
+    window = windows[0.0]
+    stop = (plan["settle_cycles"] + plan["measure_cycles"]) / plan["f0"]
+    early, late = last_two_windows(window.waveforms, plan["f0"], stop)
+    change = branch_skew_ps(late, plan["f0"]) - branch_skew_ps(early, plan["f0"])
+    if abs(change) > SETTLING_PS:
+        raise RunError(f"the A to B skew moves by {change:+.3f} ps between the last two {SETTLING_CYCLES}-cycle windows")
+    return {"skew_ps": branch_skew_ps(window, plan["f0"]), "skew_change_ps": change}
 
 
 def am_figures(windows, plan):
@@ -306,6 +331,7 @@ FIGURES = {
     "peak": peak_figures,
     "phic": phic_figures,
     "null": null_figures,
+    "skew": skew_figures,
     "am": am_figures,
     "law": law_figures,
     "sweep": sweep_figures,
@@ -315,7 +341,8 @@ FIGURES = {
 def figures(bench, folder, plan):
     phis = bench_phis(bench, plan["phi_c"])
     check_operating_point(folder)
-    windows = {phi: measure_window(folder, phi, plan) for phi in phis}
+    # the skew bench checks that the skew has settled, not the nulled load
+    windows = {phi: measure_window(folder, phi, plan, settled_load=bench != "skew") for phi in phis}
     values = FIGURES[bench](windows, plan)
     bad = [name for name, value in values.items() if not math.isfinite(value)]
     if bad:
