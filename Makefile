@@ -6,6 +6,10 @@ CROSSINGS = tt,ss_hot,ss_cold,ff_cold,ss_cold_198,ff_hot_162_lowrc,ff_hot_162_hi
 
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
+# a recipe that pipes a step into tee must still fail when the step fails
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 .PHONY: setup test sim layout extract signoff lumped crossings package rc picture plots
 
 # python environment, with the klayout module for the layout script
@@ -36,6 +40,7 @@ layout:
 extract: layout
 	signoff extract signoff/babrix_core.toml babrix_core
 	python3 -m babrix.extraction build/extracted/babrix_core.spice build/merged/babrix_core.spice
+	python3 -m babrix.probes build/merged/babrix_core.spice build/merged/babrix_core.ngs
 	signoff extract signoff/babrix_core_rc.toml babrix_core
 	mkdir -p build/rc
 	cp build/extracted/babrix_core.spice build/rc/babrix_core.spice
@@ -43,6 +48,8 @@ extract: layout
 	python3 scripts/strap_resistance.py build/rc/babrix_core.spice --places build/rc/babrix_core.res.ext \
 		--regions build/gds/babrix_core.regions.json \
 		--lump build/merged/babrix_core.spice build/merged/babrix_core_lumped.spice | tee build/rc/straps.txt
+	python3 -m babrix.probes build/merged/babrix_core_lumped.spice build/merged/babrix_core_lumped.ngs
+	python3 -m babrix.probes build/rc/babrix_core.spice build/rc/babrix_core.ngs
 	signoff extract signoff/babrix_decap.toml babrix_decap
 	python3 -m babrix.extraction build/extracted/babrix_decap.spice build/merged/babrix_decap.spice \
 		--cell babrix_decap --nets supply --lump supply vss
@@ -58,7 +65,7 @@ signoff: setup extract
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 # every bench of the whole amplifier on the merged netlist with the straps lumped, outside CI
-LUMPED = signoff sim signoff/babrix.toml -j $(JOBS) -D core_netlist=build/merged/babrix_core_lumped.spice
+LUMPED = signoff sim signoff/babrix.toml -j $(JOBS) -D core=build/merged/babrix_core_lumped
 lumped: extract
 	mkdir -p build/lumped
 	$(LUMPED) peak phic null am law sweep model package_peak package_null --samples 0 --out build/lumped/corners | tee build/lumped/corners.txt
@@ -68,7 +75,7 @@ lumped: extract
 # Magic's per-finger RC netlist makes each whole-amplifier run take about an hour on one core, so the
 # runs settle for 15 cycles, which the bench's settling check still holds to 0.05 dB.
 rc: extract
-	signoff sim extra/rc.toml peak null phic --corner tt --samples 0 -j 3 --at settle_cycles=15 -D core_netlist=build/rc/babrix_core.spice --out build/rc/sim | tee build/rc/sim.txt
+	signoff sim extra/rc.toml peak null phic --corner tt --samples 0 -j 3 --at settle_cycles=15 -D core=build/rc/babrix_core --out build/rc/sim | tee build/rc/sim.txt
 
 # the layout pictures of the README and the datasheet
 picture: layout
@@ -81,11 +88,11 @@ plots:
 
 # each block's shortest bench at the range crossings of extra/crossings.toml, outside CI
 # signoff prints every figure and, at each corner given, its verdict on every row with that figure
-crossings:
+crossings: extract
 	mkdir -p build
 	signoff sim extra/crossings.toml rx_loop rx_startup peak phic null am --corner $(CROSSINGS) --samples 0 -j $(JOBS) | tee build/crossings.txt
 
 # the package benches with a shorter vss bond, outside CI
-package:
+package: extract
 	mkdir -p build/package
 	signoff sim signoff/babrix.toml package_peak -j $(JOBS) --samples 0 --corner ss_hot,ff_cold --at bond_l_vss=1n,0.5n,0.25n --out build/package/ground | tee build/package/ground.txt

@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -6,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from babrix import spectrum
+from babrix import probes, spectrum
 
 PLAN = Path(__file__).resolve().parent.parent / "benches" / "plan.spice"
 
@@ -63,9 +64,35 @@ def read_params(path):
     return params
 
 
+PLAN_NAMES = ("f0", "settle_cycles", "measure_cycles", "phi_c")
+
+
 def read_plan(path=PLAN):
     plan = read_params(path)
-    missing = [name for name in ("f0", "settle_cycles", "measure_cycles", "phi_c") if name not in plan]
+    missing = [name for name in PLAN_NAMES if name not in plan]
+    if missing:
+        raise RunError(f"{path}: no .param {', '.join(missing)}")
+    return plan
+
+
+def read_run_plan(folder):
+    """The timing plan as a run simulated it, from the deck that signoff wrote into its folder.
+
+    The deck holds the shared plan, then any plan of the bench's own (the null and package benches
+    settle longer) and the parameters set with --at, and the last .param of a name wins.
+    """
+    path = Path(folder) / "run.sp"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RunError(f"{path}: can't read ({error.strerror}), so the run's timing plan is unknown") from None
+    plan = {}
+    for line in text.splitlines():
+        if re.match(r"\s*\.param\s", line, re.I):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                if name.lower() in PLAN_NAMES:
+                    plan[name.lower()] = spice_number(value)
+    missing = [name for name in PLAN_NAMES if name not in plan]
     if missing:
         raise RunError(f"{path}: no .param {', '.join(missing)}")
     return plan
@@ -193,19 +220,41 @@ def output_rails(window):
     return window.samples(VDDPA), 0.0
 
 
-def peak_device_voltages(window):
+def output_devices(window, nodes=(), gates=True):
+    """Each output switch as (pull-up, drain, source, gate) samples, the gate None unless asked for.
+
+    Where the netlist names the devices' own nodes (nodes, from babrix.probes) they are read there, so
+    that the straps between the devices and the ports don't hide their voltages. Otherwise the devices
+    sit on the ports: both of a branch's drains on its output, the pmos sources on vddpa and the nmos
+    sources on vss.
+    """
+    if nodes:
+        missing = [probes.vector(node) for node in nodes if probes.vector(node) not in window.waveforms.columns]
+        if missing:
+            raise RunError(f"{window.waveforms.path}: the netlist has device nodes that the run did not save, such as {missing[0]}")
+        terminal = lambda switch, name: window.samples(probes.vector(f"{switch}_{name}"))
+        return [(switch.startswith("pull_up"), terminal(switch, "output"), terminal(switch, "supply"),
+                 terminal(switch, "gate") if gates else None) for switch in probes.SWITCHES]
     vddpa, vss = output_rails(window)
-    drains = [window.samples(CORE_A), window.samples(CORE_B)]
-    drain_source = [np.abs(drain - vss) for drain in drains] + [np.abs(drain - vddpa) for drain in drains]
-    gate_source = [np.abs(window.samples(gate) - vss) for gate in GATES_N] + [np.abs(window.samples(gate) - vddpa) for gate in GATES_P]
-    return max(map(np.max, drain_source)), max(map(np.max, gate_source))
+    gate = lambda name: window.samples(name) if gates else None
+    devices = []
+    for drain, gate_p, gate_n in ((CORE_A, GATES_P[0], GATES_N[0]), (CORE_B, GATES_P[1], GATES_N[1])):
+        devices.append((True, window.samples(drain), vddpa, gate(gate_p)))
+        devices.append((False, window.samples(drain), vss, gate(gate_n)))
+    return devices
 
 
-def rail_excursion(window):
-    """Largest swing of an output drain above vddpa or below vss, never below 0."""
-    vddpa, vss = output_rails(window)
-    drains = [window.samples(CORE_A), window.samples(CORE_B)]
-    beyond = [max(np.max(drain - vddpa), np.max(vss - drain)) for drain in drains]
+def peak_device_voltages(window, nodes=()):
+    devices = output_devices(window, nodes)
+    drain_source = max(np.max(np.abs(drain - source)) for _, drain, source, _ in devices)
+    gate_source = max(np.max(np.abs(gate - source)) for _, _, source, gate in devices)
+    return drain_source, gate_source
+
+
+def rail_excursion(window, nodes=()):
+    """Largest swing of an output drain above its pull-up's source or below its pull-down's, never below 0."""
+    beyond = [np.max(drain - source) if pull_up else np.max(source - drain)
+              for pull_up, drain, source, _ in output_devices(window, nodes, gates=False)]
     return max(0.0, *beyond)
 
 
@@ -252,19 +301,19 @@ def percent(ratio):
 
 # benches
 
-def stress_figures(window):
+def stress_figures(window, nodes):
     """Drain excursion beyond the rails and harmonics at the antenna port, printed at peak and phi_c."""
-    values = {"excursion_v": rail_excursion(window)}
+    values = {"excursion_v": rail_excursion(window, nodes)}
     values.update({f"h{order}_dbc": level for order, level in harmonics_dbc(window).items()})
     return values
 
 
-def peak_figures(windows, plan):
+def peak_figures(windows, plan, nodes):
     window = windows[90.0]
     output = load_power(window)
     supply = total_supply_power(window)
     drive = input_power(window, IN_A, SOURCE_A) + input_power(window, IN_B, SOURCE_B)
-    drain_source, gate_source = peak_device_voltages(window)
+    drain_source, gate_source = peak_device_voltages(window, nodes)
     return {
         "pout_dbm": spectrum.dbm(output),
         "de_pct": percent(output_efficiency(window)),
@@ -272,20 +321,20 @@ def peak_figures(windows, plan):
         "pae_pct": percent(power_added_efficiency(output, drive, supply)),
         "vds_max_v": drain_source,
         "vgs_max_v": gate_source,
-        **stress_figures(window),
+        **stress_figures(window, nodes),
     }
 
 
-def phic_figures(windows, plan):
+def phic_figures(windows, plan, nodes):
     window = windows[plan["phi_c"]]
     return {
         "de_pct": percent(output_efficiency(window)),
         "pout_dbm": spectrum.dbm(load_power(window)),
-        **stress_figures(window),
+        **stress_figures(window, nodes),
     }
 
 
-def null_figures(windows, plan):
+def null_figures(windows, plan, nodes):
     null = windows[0.0]
     return {
         "ratio_db": null_ratio_db(load_power(windows[90.0]), load_power(null)),
@@ -299,7 +348,7 @@ def branch_skew_ps(window, f0):
     return skew_s(phase_a, phase_b, f0) / 1e-12
 
 
-def skew_figures(windows, plan):
+def skew_figures(windows, plan, nodes):
     """A to B skew at phi = 0, settled when the last two windows agree within SETTLING_PS."""
     window = windows[0.0]
     stop = (plan["settle_cycles"] + plan["measure_cycles"]) / plan["f0"]
@@ -310,15 +359,15 @@ def skew_figures(windows, plan):
     return {"skew_ps": branch_skew_ps(window, plan["f0"]), "skew_change_ps": change}
 
 
-def am_figures(windows, plan):
+def am_figures(windows, plan, nodes):
     return {"p45_rel_db": relative_db(load_power(windows[45.0]), load_power(windows[90.0]))}
 
 
-def law_figures(windows, plan):
+def law_figures(windows, plan, nodes):
     return {"error_db": law_error_db({phi: load_power(window) for phi, window in windows.items()})}
 
 
-def sweep_figures(windows, plan):
+def sweep_figures(windows, plan, nodes):
     efficiencies = {phi: output_efficiency(window) for phi, window in windows.items()}
     return {
         "de_peak_offset_deg": peak_offset_deg(efficiencies, plan["phi_c"]),
@@ -338,12 +387,12 @@ FIGURES = {
 }
 
 
-def figures(bench, folder, plan):
+def figures(bench, folder, plan, nodes=()):
     phis = bench_phis(bench, plan["phi_c"])
     check_operating_point(folder)
     # the skew bench checks that the skew has settled, not the nulled load
     windows = {phi: measure_window(folder, phi, plan, settled_load=bench != "skew") for phi in phis}
-    values = FIGURES[bench](windows, plan)
+    values = FIGURES[bench](windows, plan, nodes)
     bad = [name for name, value in values.items() if not math.isfinite(value)]
     if bad:
         raise RunError(f"{', '.join(bad)} came out non-finite")
@@ -356,23 +405,21 @@ def print_figures(values):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if not argv:
-        print(f"usage: python3 -m babrix.post BENCH [PLAN ...] (BENCH one of {', '.join(FIGURES)}; "
-              "each PLAN's .params override the timing plan's, as the deck that includes it after the plan)",
-              file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python3 -m babrix.post", description="Figures of a whole-amplifier run in $SIGNOFF_DIR.")
+    parser.add_argument("bench", help=f"one of {', '.join(FIGURES)}")
+    parser.add_argument("--core", type=Path, help="the core netlist that the run simulated, for the output devices' own nodes")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        plan = read_plan()
-        for path in argv[1:]:
-            plan.update(read_params(path))
-        values = figures(argv[0], Path(folder), run_plan(plan, os.environ))
-    except (RunError, spectrum.SpectrumError) as error:
-        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        if args.bench not in FIGURES:
+            raise RunError(f"no bench {args.bench!r} (one of {', '.join(FIGURES)})")
+        nodes = probes.read_nodes(args.core) if args.core else ()
+        values = figures(args.bench, Path(folder), read_run_plan(folder), nodes)
+    except (RunError, spectrum.SpectrumError, probes.ProbeError) as error:
+        print(f"post {args.bench}: {error}", file=sys.stderr)
         return 1
     print_figures(values)
     return 0

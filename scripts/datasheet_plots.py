@@ -39,10 +39,6 @@ def model_record(spec, corner):
         raise SystemExit(f"datasheet_plots: {path}: {error}")
 
 
-# benches whose decks include a plan of their own after the shared one, as their post commands read it
-BENCH_PLANS = {"null": "null_plan.spice"}
-
-
 def transistor_points(spec, corner, plan):
     """Output power, drain efficiency and output phase at every phi that a bench ran at this corner."""
     points = {}
@@ -50,7 +46,7 @@ def transistor_points(spec, corner, plan):
         folder = spec / bench / corner
         if not folder.is_dir():
             continue
-        timing = {**plan, **post.read_params(post.PLAN.parent / BENCH_PLANS[bench])} if bench in BENCH_PLANS else plan
+        timing = post.read_run_plan(folder)
         for phi in post.bench_phis(bench, plan["phi_c"]):
             window = post.measure_window(folder, phi, timing)
             output = spectrum.phasor(window, post.OUT)

@@ -73,6 +73,7 @@ def write_run(plan):
         for name, value in (spikes or {}).items():
             columns[name][middle] = value
         (folder / "op.txt").write_text(" v(out)\n 0.00000000e+00\n")
+        (folder / "run.sp").write_text("* deck\n" + "".join(f".param {name}={value}\n" for name, value in plan.items()))
         (folder / "run.log").write_text("Initial Transient Solution\n")
         return write_wrdata(folder / post.waveform_file(phi), time, columns)
 

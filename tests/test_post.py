@@ -4,7 +4,8 @@ import re
 import numpy as np
 import pytest
 
-from babrix import post
+from babrix import post, probes
+from conftest import write_wrdata
 
 PHI_C = 26.565051
 
@@ -404,15 +405,30 @@ def test_unknown_bench_and_missing_folder(tmp_path, monkeypatch, capsys):
     assert post.main(["peak"]) == 2
 
 
-def test_a_plan_file_overrides_the_settling(tmp_path, monkeypatch, capsys, write_run):
+def test_a_later_param_in_the_deck_overrides_the_settling(tmp_path, monkeypatch, capsys, write_run):
     write_run(tmp_path, 90.0)
-    longer = tmp_path / "longer_plan.spice"
-    longer.write_text(".param settle_cycles=100\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
     assert post.main(["peak"]) == 0
-    assert post.main(["peak", str(longer)]) == 1
+    with (tmp_path / "run.sp").open("a") as deck:
+        deck.write(".param settle_cycles=100\n")
+    assert post.main(["peak"]) == 1
     assert "before its stop time" in capsys.readouterr().err
+
+
+def test_the_run_plan_takes_the_last_param_of_each_name(tmp_path):
+    (tmp_path / "run.sp").write_text(".param f0=900e6 settle_cycles=30\n.param measure_cycles=10 phi_c=26.565051\n"
+                                     ".param vddpa=1.8\n.param settle_cycles=60\n.csparam tstop={(settle_cycles+measure_cycles)/f0}\n"
+                                     ".param SETTLE_CYCLES=15.0\n")
+
+    assert post.read_run_plan(tmp_path) == {"f0": 900e6, "settle_cycles": 15.0, "measure_cycles": 10.0, "phi_c": 26.565051}
+
+
+def test_a_deck_without_the_plan_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(".param f0=900e6 settle_cycles=30\n")
+
+    with pytest.raises(post.RunError, match="measure_cycles"):
+        post.read_run_plan(tmp_path)
 
 
 def test_package_plan_settles_longer(plan):
@@ -422,12 +438,13 @@ def test_package_plan_settles_longer(plan):
     assert package["settle_cycles"] > plan["settle_cycles"]
 
 
-def test_missing_plan_file_fails(tmp_path, monkeypatch, capsys, write_run):
+def test_missing_deck_fails(tmp_path, monkeypatch, capsys, write_run):
     write_run(tmp_path, 90.0)
+    (tmp_path / "run.sp").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
-    assert post.main(["peak", str(tmp_path / "none.spice")]) == 1
-    assert "can't read" in capsys.readouterr().err
+    assert post.main(["peak"]) == 1
+    assert "run.sp: can't read" in capsys.readouterr().err
 
 
 def test_null_plan_settles_longer(plan):
@@ -435,3 +452,121 @@ def test_null_plan_settles_longer(plan):
 
     assert null == {"settle_cycles": 60.0}
     assert null["settle_cycles"] > plan["settle_cycles"]
+
+
+# the output devices' own nodes
+
+def lumped_netlist(path, switches=probes.SWITCHES):
+    """A core subcircuit that names every device's own nodes, each behind a strap."""
+    lines = [".subckt babrix_core in_a in_b out_a out_b vdd vddpa_a vddpa_b vss"]
+    for switch in switches:
+        branch = switch[-1]
+        port = "vddpa_" + branch if switch.startswith("pull_up") else "vss"
+        model = "pfet_01v8" if switch.startswith("pull_up") else "nfet_01v8"
+        lines.append(f"xm_{switch} {switch}_output {switch}_gate {switch}_supply {port} sky130_fd_pr__{model} w=1 l=0.15")
+        lines.append(f"r_{switch}_output out_{branch} {switch}_output 0.3")
+        lines.append(f"r_{switch}_supply {port} {switch}_supply 0.3")
+    lines.append(".ends babrix_core")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def with_devices(path, devices):
+    """Adds device-node columns to a written run: {switch: (drain, source, gate)} as functions of the out_a samples."""
+    waveforms = post.spectrum.load(path)
+    columns = {name: values for name, values in waveforms.columns.items() if name != "time"}
+    for switch, terminals in devices.items():
+        for name, make in zip(("output", "supply", "gate"), terminals):
+            columns[probes.vector(f"{switch}_{name}")] = make(waveforms.columns["v(xdut.out_a)"])
+    return write_wrdata(path, waveforms.time, columns)
+
+
+def port_like(drain_offset=0.0, source_offset=0.0):
+    """Terminals that follow the ports, with the drain and the source moved by the given offsets."""
+    return {
+        "pull_up_a": (lambda out: out + drain_offset, lambda out: np.full_like(out, 1.8 + source_offset), lambda out: 1.8 - out),
+        "pull_down_a": (lambda out: out - drain_offset, lambda out: np.full_like(out, -source_offset), lambda out: 1.8 - out),
+        "pull_up_b": (lambda out: out, lambda out: np.full_like(out, 1.8), lambda out: 1.8 - out),
+        "pull_down_b": (lambda out: out, lambda out: np.zeros_like(out), lambda out: 1.8 - out),
+    }
+
+
+# branch a's drains swing beyond the ports by drain_offset and its sources sit beyond the rails by
+# source_offset; branch b stays on the ports, so its 1.8 V bounds the drain-source voltage from below
+@pytest.mark.parametrize(("drain_offset", "source_offset", "excursion", "drain_source"),
+                         [(0.07, -0.02, 0.09, 1.8), (0.0, 0.1, 0.0, 1.9), (0.05, 0.1, 0.0, 1.85)])
+def test_device_nodes_are_read_where_the_netlist_has_them(tmp_path, monkeypatch, capsys, write_run,
+                                                          drain_offset, source_offset, excursion, drain_source):
+    netlist = lumped_netlist(tmp_path / "core.spice")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    path = write_run(folder, 90.0)
+    with_devices(path, port_like(drain_offset, source_offset))
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert post.main(["peak", "--core", str(netlist)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    assert float(figures["excursion_v"]) == pytest.approx(excursion, abs=1e-6)
+    assert float(figures["vds_max_v"]) == pytest.approx(drain_source, abs=1e-6)
+
+
+def test_ports_are_read_without_a_core_netlist(tmp_path, monkeypatch, capsys, write_run):
+    path = write_run(tmp_path, 90.0)
+    with_devices(path, port_like(drain_offset=0.07))
+
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "peak")
+
+    assert status == 0
+    assert figures["excursion_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_device_nodes_missing_from_the_run_fail(tmp_path, monkeypatch, capsys, write_run):
+    netlist = lumped_netlist(tmp_path / "core.spice")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    write_run(folder, 90.0)
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert post.main(["peak", "--core", str(netlist)]) == 1
+    assert "did not save" in capsys.readouterr().err
+
+
+def test_missing_core_netlist_fails(tmp_path, monkeypatch, capsys, write_run):
+    write_run(tmp_path, 90.0)
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["peak", "--core", str(tmp_path / "none.spice")]) == 1
+    assert "can't read" in capsys.readouterr().err
+
+
+def test_probe_script_lists_every_device_node(tmp_path):
+    nodes = probes.read_nodes(lumped_netlist(tmp_path / "core.spice"))
+
+    assert len(nodes) == 12
+    assert "set core_probes = ( v(xdut.xcore.pull_up_a_output) " in probes.script(nodes, "core.spice")
+
+
+def test_probe_script_of_a_netlist_on_its_ports_is_empty(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt babrix_core in_a in_b out_a out_b vdd vddpa_a vddpa_b vss\n"
+                       "xm0 out_a pg_a vddpa_a vddpa_a sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n")
+
+    assert probes.read_nodes(netlist) == []
+    assert "set core_probes = (  )" in probes.script([], "core.spice")
+
+
+def test_partly_named_device_nodes_fail(tmp_path):
+    netlist = lumped_netlist(tmp_path / "core.spice", switches=probes.SWITCHES[:3])
+
+    with pytest.raises(probes.ProbeError, match="pull_down_b_gate"):
+        probes.read_nodes(netlist)
+
+
+def test_probe_command_fails_on_a_garbled_netlist_and_writes_nothing(tmp_path, capsys):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("this is no netlist\n")
+
+    assert probes.main([str(netlist), str(tmp_path / "core.ngs")]) == 1
+    assert not (tmp_path / "core.ngs").exists()
+    assert "no .subckt babrix_core" in capsys.readouterr().err
