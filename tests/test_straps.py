@@ -86,3 +86,89 @@ def test_read_values_with_unit_letters():
     assert [value for *_, value in resistors] == pytest.approx([2.5e-3, 1e3])
     assert devices == [["d", "g", "s", "b", "model"]]
     assert np.isfinite(resistors[0][2])
+
+
+def line(segments, ohm=1.0):
+    """A uniform line of in_a pieces, node 0 at one end and node segments at the other."""
+    node = lambda k: "in_a" if k == 0 else f"in_a__n{k}"
+    return [(node(k), node(k + 1), ohm / segments) for k in range(segments)], node
+
+
+def test_line_driven_at_one_end_gives_a_third():
+    # equal gates on every node but the driven one: the mean Elmore delay over the gates' capacitance
+    # is sum over k, j of min(k, j) / N^3, which tends to R/3
+    segments = 100
+    resistors, node = line(segments)
+    loads = [(node(k), 1e-15) for k in range(1, segments + 1)]
+    exact = sum(min(k, j) for k in range(1, segments + 1) for j in range(1, segments + 1)) / segments**3
+
+    assert straps.drive(resistors, "in_a", [node(0)], loads) == pytest.approx(exact)
+    assert exact == pytest.approx(1 / 3, abs=0.01)
+
+
+def test_line_driven_at_both_ends():
+    # both ends grounded, so the transfer resistance of nodes i <= j is i (N - j) / N^2
+    segments = 40
+    resistors, node = line(segments)
+    inner = range(1, segments)
+    loads = [(node(k), 2e-15) for k in inner]
+    exact = sum(min(i, j) * (segments - max(i, j)) for i in inner for j in inner) / segments**2 / len(inner)**2
+
+    assert straps.drive(resistors, "in_a", [node(0), node(segments)], loads) == pytest.approx(exact)
+    assert exact == pytest.approx(1 / 12, abs=0.01)
+
+
+def test_fingers_in_parallel_count_in_parallel():
+    # four gates, each 800 ohm from a 2 ohm bar: the bar carries all four, each finger its own
+    resistors = [("pg_a__d", "pg_a__bar", 2.0)] + [("pg_a__bar", f"pg_a__t{k}", 800.0) for k in range(4)]
+    loads = [(f"pg_a__t{k}", 5e-15) for k in range(4)]
+
+    assert straps.drive(resistors, "pg_a", ["pg_a__d"], loads) == pytest.approx(2.0 + 800.0 / 4)
+
+
+def test_wiring_adds_its_delay_to_the_gates_behind_it():
+    # 1 ohm, then 100 fF of wiring, then 1 ohm more to 100 fF of gate: the gate's Elmore delay is
+    # 1 * 200 fF + 1 * 100 fF, over the gate's 100 fF
+    resistors = [("in_b", "in_b__1", 1.0), ("in_b__1", "in_b__2", 1.0)]
+    wiring = {"in_b__1": 100e-15}
+
+    assert straps.drive(resistors, "in_b", ["in_b"], [("in_b__2", 100e-15)], wiring) == pytest.approx(3.0)
+    assert straps.drive(resistors, "in_b", ["in_b"], [("in_b__2", 100e-15)]) == pytest.approx(2.0)
+
+
+def test_loads_weigh_by_their_capacitance():
+    # two gates on separate 1 and 4 ohm legs, the second three times the first: a quarter and three
+    # quarters of the current, and the same weights on their voltages
+    resistors = [("ng_a", "ng_a__1", 1.0), ("ng_a", "ng_a__2", 4.0)]
+    loads = [("ng_a__1", 1e-15), ("ng_a__2", 3e-15)]
+
+    assert straps.drive(resistors, "ng_a", ["ng_a"], loads) == pytest.approx(0.25 * (1 * 0.25) + 0.75 * (4 * 0.75))
+
+
+@pytest.mark.parametrize(("ends", "loads", "message"), [
+    ([], [("in_a__1", 1e-15)], "nothing drives"),
+    (["in_a"], [], "no gate load"),
+    (["in_a"], [("vss__1", 1e-15)], "not on in_a"),
+    (["in_a"], [("in_a__1", 0.0)], "no capacitance"),
+])
+def test_drive_without_ends_or_loads_fails(ends, loads, message):
+    with pytest.raises(straps.NetlistError, match=message):
+        straps.drive([("in_a", "in_a__1", 1.0)], "in_a", ends, loads)
+
+
+@pytest.mark.filterwarnings("ignore::scipy.sparse.linalg.MatrixRankWarning")
+def test_gate_with_no_path_to_a_driver_fails():
+    resistors = [("pg_b__d", "pg_b__1", 1.0), ("pg_b__2", "pg_b__3", 1.0)]
+
+    with pytest.raises(straps.NetlistError, match="no path"):
+        straps.drive(resistors, "pg_b", ["pg_b__d"], [("pg_b__3", 1e-15)])
+
+
+def test_capacitance_sums_each_node():
+    text = "* core\nCw0 in_a__n1 vss 1.5e-15\nCw1 in_a__n1 pg_a__n2 2f\nR0 in_a in_a__n1 3\n"
+
+    assert straps.capacitance(text) == pytest.approx({"in_a__n1": 3.5e-15, "vss": 1.5e-15, "pg_a__n2": 2e-15})
+    with pytest.raises(straps.NetlistError, match="not a capacitance"):
+        straps.capacitance("C0 a b lots\n")
+    with pytest.raises(straps.NetlistError, match="can't read"):
+        straps.capacitance("C0 a b\n")
