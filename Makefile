@@ -30,8 +30,9 @@ layout:
 	python3 layout/babrix_decap.py build/gds/babrix_decap.gds
 
 # The core's C-only extraction with parallel fingers merged, which signoff/babrix.toml simulates, and its
-# RC extraction, from which each switch's strap resistance is lumped into a copy of the merged netlist;
-# the decoupling array's RC extraction, merged with its series resistance lumped; the loop inductance
+# RC extraction, from which the straps, drive nets and input nets are lumped into two copies of the
+# merged netlist, one following the corner's resistor parameters and one at Magic's values; the
+# decoupling array's RC extraction, merged with its series resistance lumped; the loop inductance
 # estimate. The strap script reads Magic's node positions from signoff's extraction folder.
 extract: layout
 	signoff extract signoff/babrix_core.toml babrix_core
@@ -41,8 +42,10 @@ extract: layout
 	cp build/extracted/babrix_core.spice build/rc/babrix_core.spice
 	cp build/signoff/babrix_core_rc.extract.babrix_core/cells/babrix_core/rc/flat.res.ext build/rc/babrix_core.res.ext
 	python3 scripts/strap_resistance.py build/rc/babrix_core.spice --places build/rc/babrix_core.res.ext \
-		--regions build/gds/babrix_core.regions.json \
-		--lump build/merged/babrix_core.spice build/merged/babrix_core_lumped.spice | tee build/rc/straps.txt
+		--regions build/gds/babrix_core.regions.json --gds build/gds/babrix_core.gds \
+		--lump build/merged/babrix_core.spice build/merged/babrix_core_lumped.spice \
+		--magic build/merged/babrix_core_lumped_magic.spice > build/rc/straps.txt
+	cat build/rc/straps.txt
 	signoff extract signoff/babrix_decap.toml babrix_decap
 	python3 -m babrix.extraction build/extracted/babrix_decap.spice build/merged/babrix_decap.spice \
 		--cell babrix_decap --nets supply --lump supply vss
