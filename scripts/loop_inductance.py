@@ -8,6 +8,17 @@ rectangular bars, from their geometric mean distances (Grover, Inductance Calcul
 Formulas and Tables, parallel bars of rectangular section; Maxwell, A Treatise on Electricity and
 Magnetism, the geometric mean distance of a rectangle). Each slice counts with the square of the
 share of the current that still crosses it.
+
+The return's metal counts in a slice only where the return's own metal and cuts on the devices' side of
+the slice join it to a place where the loop current enters the return. That current enters at the
+return's device terminals, where its li1 meets diffusion: the output drains and the nmos sources for
+the vddpa loop, and the nmos sources of the slices' rows for the drivers' vdd loop. The drivers' current
+that charges the output pmos gates enters vddpa instead and reaches vss through vddpa's array on the
+north edge, whose vss spine is joined to every slice's nmos plates, so the nmos sources stand for it
+as well. A plane tied to the return only at the array's end therefore carries no current here. A
+return that meets no diffusion, as in a drawing without its devices, is taken to enter over the
+supply's source strips. Both loops close at their arrays, since the core holds no decoupling of its
+own, and the current that runs across the path inside a column is left out.
 """
 
 import argparse
@@ -108,6 +119,7 @@ class Net:
     names: tuple
     ids: set
     conductors: dict
+    cuts: dict
 
 
 class Drawn:
@@ -132,6 +144,7 @@ class Drawn:
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.cell, []))
         self.metal = {name: l2n.make_layer(index(f"{name}.drawing"), name) for name in CONDUCTORS}
         cut = {name: l2n.make_layer(index(f"{name}.drawing"), name) for name in CUTS}
+        self.cut = cut
 
         # via3 and via4 on a mim plate land on the plate, not on the metal under it, as in the kit's lvs deck
         landing = dict(self.metal)
@@ -169,11 +182,14 @@ class Drawn:
         if not found:
             raise LoopError(f"{self.path}: no net labelled {' or '.join(names)} in {self.cell.name}")
         conductors = {name: db.Region() for name in CONDUCTORS}
+        cuts = {name: db.Region() for name in CUTS}
         for net in found:
             for name in CONDUCTORS:
                 conductors[name] += self.l2n.shapes_of_net(net, self.metal[name], True)
+            for name in CUTS:
+                cuts[name] += self.l2n.shapes_of_net(net, self.cut[name], True)
         merged = {name: region.merged() for name, region in conductors.items()}
-        return Net(tuple(names), {net.cluster_id for net in found}, merged)
+        return Net(tuple(names), {net.cluster_id for net in found}, merged, cuts)
 
     def labelled(self):
         return {net.name: self.net(net.name.split(",")) for net in self.circuit.each_net() if net.name}
@@ -193,29 +209,141 @@ class Drawn:
             raise LoopError(f"{self.path}: {net.names[-1]} reaches no pmos diffusion in {self.cell.name}")
         return meets
 
+    def entries(self, net):
+        """Where the return meets diffusion: the terminals of its devices, where the loop's current enters it."""
+        return net.conductors["li1"] & self.diffusion
+
 
 @dataclass
 class Strips:
-    """Trapezoids of one region in the path frame (m), each as its mid-height x extent."""
+    """Trapezoids of one region in the path frame (m), each as its mid-height x extent, and for a return
+    the least cut at which each is joined to the devices (m, inf if never)."""
     y0: np.ndarray
     y1: np.ndarray
     x0: np.ndarray
     x1: np.ndarray
+    joined: np.ndarray = None
 
     def moved(self, dx, dy):
-        return Strips(self.y0 + dy, self.y1 + dy, self.x0 + dx, self.x1 + dx)
+        joined = None if self.joined is None else self.joined + dy
+        return Strips(self.y0 + dy, self.y1 + dy, self.x0 + dx, self.x1 + dx, joined)
 
 
-def strips(region, turn, dbu):
+def pieces(region, turn):
+    """Trapezoids of a region in the path frame (dbu): bounding box x0, y0, x1, y1 and mid-height x0, x1."""
     rows = []
     for trapezoid in region.transformed(turn).merged().decompose_trapezoids_to_region(db.Polygon.TD_simple).each():
         points = [(point.x, point.y) for point in trapezoid.each_point_hull()]
         y0, y1 = min(y for _, y in points), max(y for _, y in points)
         bottom = [x for x, y in points if y == y0]
         top = [x for x, y in points if y == y1]
-        rows.append((y0, y1, (min(bottom) + min(top)) / 2, (max(bottom) + max(top)) / 2))
-    table = np.array(rows, dtype=float).reshape(-1, 4) * dbu
-    return Strips(*table.T)
+        box = trapezoid.bbox()
+        rows.append((box.left, y0, box.right, y1, (min(bottom) + min(top)) / 2, (max(bottom) + max(top)) / 2))
+    return np.array(rows, dtype=float).reshape(-1, 6)
+
+
+def strips(region, turn, dbu, joined=None):
+    table = pieces(region, turn)
+    return Strips(table[:, 1] * dbu, table[:, 3] * dbu, table[:, 4] * dbu, table[:, 5] * dbu, joined)
+
+
+class Grid:
+    """Boxes (dbu) bucketed on a square grid, to find the ones that overlap a box."""
+
+    def __init__(self, boxes, size=4000):
+        self.boxes, self.size, self.cells = boxes, size, {}
+        for k, (x0, y0, x1, y1) in enumerate(boxes[:, :4]):
+            for i in range(int(x0 // size), int(x1 // size) + 1):
+                for j in range(int(y0 // size), int(y1 // size) + 1):
+                    self.cells.setdefault((i, j), []).append(k)
+
+    def overlapping(self, x0, y0, x1, y1):
+        found = set()
+        for i in range(int(x0 // self.size), int(x1 // self.size) + 1):
+            for j in range(int(y0 // self.size), int(y1 // self.size) + 1):
+                found.update(self.cells.get((i, j), ()))
+        return [k for k in sorted(found) if min(x1, self.boxes[k, 2]) > max(x0, self.boxes[k, 0])
+                and min(y1, self.boxes[k, 3]) > max(y0, self.boxes[k, 1])]
+
+
+def joined_levels(net, entries, turn):
+    """The least cut c (dbu in the path frame) at which each trapezoid of a net's conductors is joined to
+    an entry through the net's metal and cuts below c, for each conductor; inf if never.
+
+    entries is a region where the current enters the net, or a (y0, y1) span in the path frame over
+    which it enters every piece of the net.
+    """
+    layers = {name: pieces(net.conductors[name], turn) for name in CONDUCTORS}
+    offsets, count = {}, 0
+    for name in CONDUCTORS:
+        offsets[name] = count
+        count += len(layers[name])
+    grids = {name: Grid(table) for name, table in layers.items()}
+    edges = []
+
+    # pieces of one layer that touch across a trapezoid boundary
+    for name, table in layers.items():
+        by_bottom = {}
+        for k, row in enumerate(table):
+            by_bottom.setdefault(row[1], []).append(k)
+        for k, row in enumerate(table):
+            for j in by_bottom.get(row[3], ()):
+                if min(row[2], table[j, 2]) > max(row[0], table[j, 0]):
+                    edges.append((row[3], offsets[name] + k, offsets[name] + j))
+
+    # cuts between neighbouring layers
+    for lower, via, upper in zip(CONDUCTORS, CUTS, CONDUCTORS[1:]):
+        for x0, y0, x1, y1, *_ in pieces(net.cuts[via], turn):
+            below = grids[lower].overlapping(x0, y0, x1, y1)
+            above = grids[upper].overlapping(x0, y0, x1, y1)
+            for a in below:
+                for b in above:
+                    rows = (layers[lower][a], layers[upper][b])
+                    left = max(x0, *(row[0] for row in rows))
+                    right = min(x1, *(row[2] for row in rows))
+                    bottom = max(y0, *(row[1] for row in rows))
+                    top = min(y1, *(row[3] for row in rows))
+                    if right > left and top > bottom:
+                        edges.append((bottom, offsets[lower] + a, offsets[upper] + b))
+
+    # where the current enters, as edges to one more node
+    entry = count
+    if isinstance(entries, tuple):
+        low, high = entries
+        for name, table in layers.items():
+            for k, row in enumerate(table):
+                if row[1] < high and row[3] > low:
+                    edges.append((max(row[1], low), offsets[name] + k, entry))
+    else:
+        for x0, y0, x1, y1, *_ in pieces(entries, turn):
+            for k in grids["li1"].overlapping(x0, y0, x1, y1):
+                edges.append((max(y0, layers["li1"][k, 1]), offsets["li1"] + k, entry))
+
+    # groups join in order of level, and each takes the level at which it first reaches the entry
+    level = np.full(count + 1, np.inf)
+    parent = list(range(count + 1))
+    members = [[k] for k in range(count + 1)]
+
+    def root(k):
+        while parent[k] != k:
+            parent[k] = parent[parent[k]]
+            k = parent[k]
+        return k
+
+    for height, a, b in sorted(edges):
+        a, b = root(a), root(b)
+        if a == b:
+            continue
+        entered = root(entry)
+        if entered in (a, b):
+            for k in members[b if a == entered else a]:
+                level[k] = height
+        if len(members[a]) < len(members[b]):
+            a, b = b, a
+        parent[b] = a
+        members[a] += members[b]
+        members[b] = []
+    return {name: level[offsets[name]:offsets[name] + len(layers[name])] for name in CONDUCTORS}
 
 
 def cross_section(net, y):
@@ -223,6 +351,8 @@ def cross_section(net, y):
     section = {}
     for name, strip in net.items():
         active = (strip.y0 < y) & (strip.y1 > y)
+        if strip.joined is not None:
+            active &= strip.joined <= y
         if not active.any():
             continue
         order = np.argsort(strip.x0[active])
@@ -339,13 +469,19 @@ def line_inductance(supply, ret, stack):
     return 1 / conductance
 
 
-def path_inductance(supply, ret, share, start, stop, stack):
-    """Sum over the slices from start to stop of their inductance per length times the integral of share^2."""
+def path_inductance(supply, ret, share, start, stop, stack, fingers=None):
+    """Sum over the slices from start to stop of their inductance per length times the integral of share^2.
+
+    A slice inside the supply's source strips (fingers) that no joined return crosses adds nothing,
+    because the current there still runs in the devices' own wiring.
+    """
     ys, fractions = share
     breaks = [ys, [start, stop]]
     for net in (supply, ret):
         for strip in net.values():
             breaks += [strip.y0, strip.y1]
+            if strip.joined is not None:
+                breaks.append(strip.joined[np.isfinite(strip.joined)])
     breaks = np.unique(np.concatenate(breaks))
     breaks = breaks[(breaks >= start) & (breaks <= stop)]
 
@@ -364,6 +500,9 @@ def path_inductance(supply, ret, share, start, stop, stack):
             except OpenSlice as open_slice:
                 lines[key], missing[key] = None, open_slice.role
         if lines[key] is None:
+            inside = fingers is not None and np.any((fingers.y0 <= y0) & (fingers.y1 >= y1))
+            if missing[key] == "return" and inside:
+                continue
             low, high = spans.get(missing[key], (y0, y1))
             spans[missing[key]] = (min(low, y0), max(high, y1))
             continue
@@ -425,9 +564,16 @@ def estimate_loop(core, array, loop, notes=None):
         raise LoopError(f"the {loop} array turned by {turn} degrees does not face the {edge} edge with its south edge")
 
     supply, ret = core.pair(SUPPLIES[loop], RETURNS[loop])
-    core_nets = {role: {name: strips(net.conductors[name], to_north, core.dbu) for name in PATH_METALS}
-                 for role, net in (("supply", supply), ("return", ret))}
-    sources = strips(core.sources(supply), to_north, core.dbu)
+    injected = core.sources(supply)
+    sources = strips(injected, to_north, core.dbu)
+    entries = core.entries(ret)
+    if entries.is_empty():
+        span = injected.transformed(to_north).bbox()
+        entries = (span.bottom, span.top)
+    levels = joined_levels(ret, entries, to_north)
+    core_nets = {"supply": {name: strips(supply.conductors[name], to_north, core.dbu) for name in PATH_METALS},
+                 "return": {name: strips(ret.conductors[name], to_north, core.dbu, levels[name] * core.dbu)
+                            for name in PATH_METALS}}
     frame = core.cell.bbox().transformed(to_north)
     edge_y, centre_x = frame.top * core.dbu, frame.center().x * core.dbu
 
@@ -446,10 +592,11 @@ def estimate_loop(core, array, loop, notes=None):
     metals = f"{PATH_METALS[0]} to {PATH_METALS[-1]}"
     try:
         core_part = path_inductance(core_nets["supply"], core_nets["return"], injected_share(sources),
-                                    sources.y0.min(), edge_y, stack)
+                                    sources.y0.min(), edge_y, stack, sources)
     except OpenSlice as open_slice:
         gaps = [f"no {loop if role == 'supply' else RETURN} on {metals} crosses the {loop} loop's path from "
                 f"{(edge_y - y1) * 1e6:.3f} to {(edge_y - y0) * 1e6:.3f} um from the {edge} edge"
+                + (" (only return metal joined to its devices counts)" if role == "return" else "")
                 for role, (y0, y1) in open_slice.spans.items()]
         raise LoopError(f"{core.path}: {'; '.join(gaps)}") from None
 

@@ -48,8 +48,12 @@ class Drawing:
 
     def pmos(self, x0, y0, x1, y1, top="met4"):
         """p diffusion with its source riser from li1 up to the top metal."""
-        self.box("diff", x0, y0, x1, y1)
         self.box("psdm", x0, y0, x1, y1)
+        self.nmos(x0, y0, x1, y1, top)
+
+    def nmos(self, x0, y0, x1, y1, top="met4"):
+        """n diffusion with its source riser from li1 up to the top metal."""
+        self.box("diff", x0, y0, x1, y1)
         for layer in RISER[: RISER.index(top) + 1]:
             self.box(layer, x0, y0, x1, y1)
 
@@ -269,6 +273,43 @@ def test_other_net_at_the_edge_is_noted(tmp_path, kit):
     loop.estimate_loop(core, loop.Drawn(decap.write(tmp_path / "array.gds"), "babrix_decap", kit), "vddpa", notes)
 
     assert notes == ["vddpa loop: the core's out_a meets the array's supply on met5 at the north edge"]
+
+
+def band_with_a_plane(path, tie=None):
+    """The drivers' loop: vdd on met4 from its pmos at the east end to the west edge, vss on met4 40 um to
+    the north with its nmos at the east end, and a vss plane on met3 under the band, 200 um long, tied to
+    vss by a 0.5 um bar at x = tie."""
+    drawing = Drawing("babrix_core")
+    drawing.box("met4", 0, 0, 204, 10)
+    drawing.box("met4", 0, 50, 204, 60)
+    drawing.pmos(201, 2, 203, 8)
+    drawing.nmos(201, 52, 203, 58)
+    drawing.label("met4", "vdd", 100, 5)
+    drawing.label("met4", "vss", 100, 55)
+    if tie is not None:
+        drawing.box("met3", 0, 0, 200, 10)
+        drawing.box("met3", tie, 0, tie + 0.5, 60)
+        drawing.box("via3", tie + 0.1, 52, tie + 0.4, 58)
+    return drawing.write(path)
+
+
+def test_plane_joined_only_at_the_array_end_does_not_count(tmp_path, kit):
+    decap = array(tmp_path / "array.gds")
+    bare, _ = parts(band_with_a_plane(tmp_path / "bare.gds"), decap, kit, "vdd")
+    dangling, _ = parts(band_with_a_plane(tmp_path / "dangling.gds", tie=0), decap, kit, "vdd")
+
+    # only the tie's own 0.5 um of the 200 um path may see the plane
+    assert dangling == pytest.approx(bare, rel=5e-3)
+
+
+def test_plane_joined_at_the_devices_end_counts(tmp_path, kit):
+    decap = array(tmp_path / "array.gds")
+    bare, _ = parts(band_with_a_plane(tmp_path / "bare.gds"), decap, kit, "vdd")
+    joined, _ = parts(band_with_a_plane(tmp_path / "joined.gds", tie=199.5), decap, kit, "vdd")
+
+    # stacked plates over the plane's 200 um, and the strips alone over the 3 um from the devices to it
+    assert joined == pytest.approx(MU_0 * H_MET3_MET4 * 200e-6 / 10e-6, rel=0.1)
+    assert joined < bare / 5
 
 
 def both_loops(path):
