@@ -82,6 +82,11 @@ STRIPE = 4000
 # the vdd array abuts the west edge, where only vdd (met4) and vss (met3) may reach it
 WEST = MET5_SPACE
 
+# the drivers' return: a vss plate on met3 under the vdd band in every column, with feet down into the
+# signal channel at the column's edges, where met4 bars join the feet across the side channels
+RETURN_BAR = (-1900, -300)
+RETURN = (RETURN_BAR[0], MP_RING[0] - PLATE_SPACE)
+
 
 class Drawing:
     def __init__(self):
@@ -225,7 +230,8 @@ class Unit:
         self.content = max(x + fingers * PITCH for devices in self.devices.values() for _, fingers, x, _ in devices)
         self.ring_x = (self.origin - self.clearance - RING, self.origin + self.content + self.clearance + RING)
         well_right = self.ring_x[1] + 180
-        self.width = well_right + (300 if dummy else 300 + 2 * WIRE + 900 + 300)
+        # a dummy keeps room beside its well for the return wire next to the first or last slice
+        self.width = well_right + (300 + 300 if dummy else 300 + 2 * WIRE + 900 + 300)
         self.wires = {("left", "in"): 450, ("left", "ng"): 1250,
                       ("right", "pg"): well_right + 300, ("right", "in"): well_right + 1200}
         # the output device of each output row: the only one in a pmos row, the wider one in an nmos row
@@ -256,6 +262,7 @@ class Unit:
         self.plates()
         if not self.dummy:
             self.gates_and_drivers()
+        self.returns()
 
     def islands(self, row, index):
         """x spans of the via stacks along one device's drain bus."""
@@ -283,13 +290,19 @@ class Unit:
                 x0, x1 = self.span(row, index)
                 source = (x0, ROWS[row] + SOURCE_BUS[0], x1, ROWS[row] + SOURCE_BUS[1])
                 if row == "driver":
-                    # vdd on a met3 strip up to the band over the driver row
-                    self.stacks["vdd"].append(source)
-                    drawing.box(cell, "met3", *source)
-                    drawing.via(cell, "via3", *source)
+                    # vdd on met3 pads up to the band over the driver row, so that the return plate
+                    # keeps the whole height under the output stripes
+                    for low, high in self.pad_windows():
+                        pad = (max(source[0], low), source[1], min(source[2], high), source[3])
+                        if pad[2] - pad[0] < 2 * ENCLOSURE["via3"][0] + CUTS["via3"][0]:
+                            continue
+                        self.stacks["vdd"].append(pad)
+                        drawing.box(cell, "met3", *pad)
+                        drawing.via(cell, "via2", *pad)
+                        drawing.via(cell, "via3", *pad)
                 else:
                     self.stacks["supply" if kind == "p" else "vss"].append(source)
-                drawing.via(cell, "via2", *source)
+                    drawing.via(cell, "via2", *source)
                 if self.dummy or row not in OUT_ROWS or index != self.outputs[row]:
                     continue
                 y0, y1 = ROWS[row] + STACK[0], ROWS[row] + STACK[1]
@@ -371,6 +384,44 @@ class Unit:
             tops[wire] = max(tops.get(wire, 0), y1)
         for wire, x in self.wires.items():
             drawing.box(cell, "met3", x, 0, x + WIRE, tops[wire])
+        self.wire_top = max(tops.values())
+
+    def feet(self):
+        """x spans of the return plate's feet at the column's west and east edges."""
+        if self.dummy:
+            return (0, self.width), (0, self.width)
+        west = self.wires[("left", "ng")] + WIRE + PLATE_SPACE
+        east = self.wires[("right", "pg")] - PLATE_SPACE
+        stripes = self.stripe_reach()
+        return (west, stripes[0] - PLATE_SPACE), (stripes[1] + PLATE_SPACE, east)
+
+    def stripe_reach(self):
+        """The x span that the output's two met5 stripes may take in this column, wherever the column stands."""
+        middle = self.width // 2
+        return middle - BRIDGE // 2 - MET5_SPACE // 4, middle + BRIDGE // 2 + MET5_SPACE // 4
+
+    def pad_windows(self):
+        """x spans where the drivers' sources may rise to the vdd band, clear of the stripes' reach."""
+        if self.dummy:
+            _, fingers, x, _ = self.devices["driver"][0]
+            return [(0, self.x(x + fingers * PITCH // 2))]
+        middle = self.width // 2
+        west, east = self.stripe_reach()
+        gap = BRIDGE // 2 - STRIPE - MET5_SPACE // 4
+        return [(0, west - PLATE_SPACE), (middle - gap + PLATE_SPACE, middle + gap - PLATE_SPACE),
+                (east + PLATE_SPACE, self.width)]
+
+    def returns(self):
+        """The vss plate over the driver row, clear of every other met3 of the column."""
+        drawing, cell = self.drawing, self.cell
+        (west, west_end), (east_start, east) = self.feet()
+        plate = db.Region(db.Box(west, 0, east, RETURN[1]))
+        plate += db.Region(db.Box(west, RETURN[0], west_end, 0))
+        plate += db.Region(db.Box(east_start, RETURN[0], east, 0))
+        others = db.Region(cell.begin_shapes_rec(drawing.index["met3"])).sized(PLATE_SPACE)
+        # slivers narrower than the least met3 width dropped
+        plate = (plate - others).sized(-150).sized(150)
+        drawing.region(cell, "met3", plate)
 
 
 def build():
@@ -451,6 +502,41 @@ def build():
             box("met4", bridge[0], out_b[0], bridge[1], STEP_SOUTH[1])
             drawing.via(top, "via4", bridge[0], STEP_SOUTH[0], bridge[1], STEP_SOUTH[1])
             drawing.via(top, "via4", bridge[0], out_b[0], bridge[1], out_b[1])
+
+    # the drivers' return: a wire from the nmos rows' plates down every side channel, met4 bars that join
+    # the columns' plates across the side channels south of the band, and met5 bridges over the band
+    # there, kept to the channels, where the outputs' stripes see least of them
+    outputs = db.Region(top.begin_shapes_rec(drawing.index["met5"])).sized(MET5_SPACE)
+    bars, bridges, joints = db.Region(), db.Region(), db.Region()
+    for (kind, x, _), (next_kind, next_x, _) in zip(columns, columns[1:]):
+        cell, next_cell = (unit if kind == "unit" else dummy), (unit if next_kind == "unit" else dummy)
+        west_foot, east_foot = cell.feet()[1], next_cell.feet()[0]
+        bar = db.Box(max(x + west_foot[0], WEST), RETURN_BAR[0], min(next_x + east_foot[1], width - PLATE_SPACE), RETURN_BAR[1])
+        bars.insert(bar)
+        for x0, x1 in ((x + west_foot[0], x + west_foot[1]), (next_x + east_foot[0], next_x + east_foot[1])):
+            joints.insert(db.Box(max(x0, bar.left), bar.bottom, min(x1, bar.right), bar.top))
+        reach = (WEST if kind == "dummy" else x + west_foot[1], width if next_kind == "dummy" else next_x + east_foot[0])
+        bridges.insert(db.Box(reach[0], RETURN_BAR[0], reach[1], vdd1))
+
+        # beside a dummy the wire runs into the dummy's plate, so it keeps the large-metal space there
+        space = 300 if kind == next_kind == "unit" else PLATE_SPACE
+        west = x + (unit.wires[("right", "in")] + WIRE + space if kind == "unit" else cell.ring_x[1] + PLATE_SPACE)
+        east = next_x + (unit.wires[("left", "in")] - space if next_kind == "unit" else next_cell.ring_x[0] - PLATE_SPACE)
+        box("met3", west, RETURN[0], east, unit.wire_top + PLATE_SPACE)
+        box("met3", x + cell.ring_x[1], unit.wire_top + PLATE_SPACE, next_x + next_cell.ring_x[0], GAP_NORTH[1])
+        joints.insert(db.Box(west, bar.bottom, east, bar.top))
+    drawing.region(top, "met4", bars)
+    for joint in joints.merged().each():
+        joint = joint.bbox()
+        drawing.via(top, "via3", joint.left, joint.bottom, joint.right, joint.top)
+    bridges = (bridges - outputs).sized(-MET5_SPACE // 2).sized(MET5_SPACE // 2)
+    drawing.region(top, "met5", bridges)
+    for joint in (bars & bridges).each():
+        joint = joint.bbox()
+        drawing.via(top, "via4", joint.left, joint.bottom, joint.right, joint.top)
+
+    # the band reaches up to the mp rows' well wherever no stripe lies above it
+    drawing.region(top, "met4", db.Region(db.Box(0, vdd1, width, RETURN[1])) - outputs.sized(PLATE_SPACE - MET5_SPACE))
 
     # ports on the spines' middles, and the gate nets that the benches probe
     middle = width // 2
