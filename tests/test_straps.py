@@ -136,6 +136,18 @@ def test_wiring_adds_its_delay_to_the_gates_behind_it():
     assert straps.drive(resistors, "in_b", ["in_b"], [("in_b__2", 100e-15)]) == pytest.approx(2.0)
 
 
+def test_far_end_of_a_distributed_line_sees_half_its_resistance_times_its_capacitance():
+    # a uniform RC line with one gate at its far end: the gate's Elmore delay is R C_gate plus
+    # R C_line (N + 1) / 2N of the line's own capacitance, which tends to the textbook R C / 2
+    segments, gate, line_capacitance = 200, 50e-15, 100e-15
+    resistors, node = line(segments)
+    wiring = {node(k): line_capacitance / segments for k in range(1, segments + 1)}
+    delay = gate + line_capacitance * (segments + 1) / (2 * segments)
+
+    assert straps.drive(resistors, "in_a", [node(0)], [(node(segments), gate)], wiring) == pytest.approx(delay / gate)
+    assert delay / gate == pytest.approx(1 + 0.5 * line_capacitance / gate, rel=0.01)
+
+
 def test_loads_weigh_by_their_capacitance():
     # two gates on separate 1 and 4 ohm legs, the second three times the first: a quarter and three
     # quarters of the current, and the same weights on their voltages
