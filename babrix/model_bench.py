@@ -66,7 +66,7 @@ def transistors_at_phic(header, netlist, folder, plan):
     """One whole-amplifier run at phi_c, measured as the phic bench measures it."""
     run = folder / "phic"
     simulate.run(BENCHES / "phic.sp", run, header, netlist, with_top=True)
-    return post.figures("phic", run, plan)
+    return post.figures("phic", run, plan, simulate.core_probes(netlist))
 
 
 def figures(environment=os.environ):

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from babrix import probes
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "babrix.spice"
 TIMEOUT_S = 1200
@@ -16,6 +18,7 @@ set numdgt=10
 set ngbehavior=hsa
 set num_threads=1
 setcs sourcepath = ( $sourcepath '{root}' )
+set core_probes = ( {probes} )
 """
 
 # ngspice's own complaints that void a run, as they would in signoff
@@ -66,11 +69,20 @@ def compose(deck, header, netlist, with_top=False, params=None):
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *top, *body, ""])
 
 
+def core_probes(netlist):
+    """The output devices' own nodes in the netlist's core, as signoff's start-up script names them."""
+    try:
+        return probes.read_nodes(netlist)
+    except probes.ProbeError as error:
+        raise SimulationError(str(error)) from None
+
+
 def run(deck, folder, header, netlist, with_top=False, params=None, timeout=TIMEOUT_S):
     """Runs one deck in its own folder and returns its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    nodes = " ".join(probes.vector(node) for node in core_probes(netlist))
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT, probes=nodes))
     (folder / "run.sp").write_text(compose(deck, header, netlist, with_top, params))
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from babrix import model, model_bench, simulate, spectrum
+from babrix import model, model_bench, probes, simulate, spectrum
 from conftest import sample_times, write_wrdata
 
 F0 = 900e6
@@ -353,6 +353,31 @@ def test_compose_replaces_cells_and_sets_params(tmp_path):
     assert text.splitlines()[:3] == ["title", '.include "/h.spice"', '.include "/n.spice"']
     with pytest.raises(simulate.SimulationError, match="missing_param"):
         simulate.compose(deck, "/h.spice", "/n.spice", params={"missing_param": 1})
+
+
+CORE_WITH_NODES = """.subckt babrix_core in_a in_b out_a out_b vdd vddpa_a vddpa_b vss
+{body}
+.ends
+"""
+
+
+def test_run_names_the_core_probes_as_signoff_does(tmp_path):
+    # the whole-amplifier decks save $core_probes, which signoff's start-up script sets from $core.ngs
+    nodes = [f"{switch}_{terminal}" for switch in probes.SWITCHES for terminal in probes.TERMINALS]
+    lumped = tmp_path / "lumped.spice"
+    lumped.write_text(CORE_WITH_NODES.format(body="\n".join(f"r{i} {node} vss 1" for i, node in enumerate(nodes))))
+    merged = tmp_path / "merged.spice"
+    merged.write_text(CORE_WITH_NODES.format(body="r0 out_a vss 1"))
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nr1 a 0 1\nv1 a 0 1\n.control\nop\necho probes: $core_probes :end\n.endc\n.end\n")
+    log = simulate.run(deck, tmp_path / "lumped", header, lumped)
+    assert "v(xdut.xcore.pull_up_a_output)" in log and "v(xdut.xcore.pull_down_b_gate)" in log
+    log = simulate.run(deck, tmp_path / "merged", header, merged)
+    assert "probes: :end" in log
+    with pytest.raises(simulate.SimulationError, match="no .subckt babrix_core"):
+        simulate.run(deck, tmp_path / "none", header, header)
 
 
 def test_mismatch_header_switches_mismatch_on(tmp_path):
