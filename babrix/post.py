@@ -51,17 +51,23 @@ def spice_number(text):
     return float(match[1]) * SCALE.get(match[2], 1.0)
 
 
+def params_of(text, names=None):
+    """The .param values of a deck's text, of the given names only if names is given; the last wins."""
+    params = {}
+    for line in text.splitlines():
+        if re.match(r"\s*\.param\s", line, re.I):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                if names is None or name.lower() in names:
+                    params[name.lower()] = spice_number(value)
+    return params
+
+
 def read_params(path):
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise RunError(f"{path}: can't read ({error.strerror})") from None
-    params = {}
-    for line in text.splitlines():
-        if re.match(r"\s*\.param\s", line, re.I):
-            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
-                params[name.lower()] = spice_number(value)
-    return params
+    return params_of(text)
 
 
 PLAN_NAMES = ("f0", "settle_cycles", "measure_cycles", "phi_c")
@@ -86,12 +92,7 @@ def read_run_plan(folder):
         text = path.read_text()
     except OSError as error:
         raise RunError(f"{path}: can't read ({error.strerror}), so the run's timing plan is unknown") from None
-    plan = {}
-    for line in text.splitlines():
-        if re.match(r"\s*\.param\s", line, re.I):
-            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
-                if name.lower() in PLAN_NAMES:
-                    plan[name.lower()] = spice_number(value)
+    plan = params_of(text, PLAN_NAMES)
     missing = [name for name in PLAN_NAMES if name not in plan]
     if missing:
         raise RunError(f"{path}: no .param {', '.join(missing)}")
