@@ -7,9 +7,10 @@ specification added one case, and a reading of the first transistor design (its 
 waveforms, and runs at crossings and input levels beyond the four corners) added findings 16 to
 18. A reading of the drawn core, the model and the datasheet, and of the plan for the straps, the
 decoupling and the supply switching mode, added findings 19 to 27, of which 25 to 27 belong to the
-supply switching mode, which is not built yet. The table keeps each finding with the test or run of
-this project that covers it, and every finding left unmet stands on the pending list
-(signoff/pending).
+supply switching mode, which is not built yet, so they are not in the table yet. A reading of the
+redrawn core, the decoupling arrays and the package rows, and one independent review of the plan
+that followed, added findings 28 to 37. The table keeps each finding with the test or run of this
+project that covers it, and every finding left unmet stands on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +199,7 @@ this project that covers it, and every finding left unmet stands on the pending 
        a longer lag that meets the floors costs de_phic at ss_hot, so the C-only netlist stays the
        signed-off one and the lumped figures are recorded beside it.
      - core_ron on signoff/babrix_core_rc.toml (pending, three attempts); ``make lumped`` and
-       ``make rc``, note RC extraction of the core; strap_resistance and lumped_straps on the pending
+       ``make rc``, note RC extraction of the core; strap_resistance and lumped_netlist on the pending
        list; test_strap_resistance and test_straps
    * - 20
      - The IP holds no decoupling, and the loop it needs can't be built outside it.
@@ -249,3 +250,96 @@ this project that covers it, and every finding left unmet stands on the pending 
      - The core's ports are in_a in_b out_a out_b vdd vddpa_a vddpa_b vss, each rail labelled along
        its own spine, and the top cell joins both to vddpa.
      - LVS of signoff/babrix_core.toml; every whole-amplifier row
+   * - 28
+     - The lag that makes the null is centred on the C-only netlist, not on the one closest to the
+       drawing.
+     - A to B skew at phi = 0 at tt: 14.8 ps C-only, 8.6 ps with the straps alone lumped, 1.1 ps on
+       Magic's RC netlist; null 47.6, 34.5 and 27.5 dB.
+     - serious
+     - The lumped netlist carries the straps, the drive nets, the drivers' own straps and the input
+       nets, scaled to the corner, and is checked against RC runs of the skew. The lag set on it meets
+       neither the null floors nor drain efficiency at phi_c on both netlists at once (three
+       attempts), so the C-only netlist stays signed off with the lumped figures beside it.
+     - skew bench on the RC, lumped and C-only netlists at tt, ss_hot and ss_cold; ``make lumped``;
+       pending rows lumped_netlist and lumped_null_mismatch; note RC extraction of the core
+   * - 29
+     - Device voltages and excursion are read at the ports, beyond the straps.
+     - On the lumped and RC netlists out_a and out_b are the ports, not the drains.
+     - serious
+     - The core's netlist names each output device's drain, source and gate nodes where it puts
+       resistance before them; babrix.probes lists them for signoff's start-up script and the post
+       script reads them. On the C-only netlist the figures are unchanged to the last digit.
+     - test_post (device nodes, ports without them, missing nodes); excursion and package rows on the
+       lumped netlist; the before-and-after run named in the note RC extraction of the core
+   * - 30
+     - package_vds holds its row by 1 mV, because the vdd loop has no return under it.
+     - 2.0785 V at ff_cold against 2.08 V with the vdd loop estimated at 63.9 pH.
+     - serious
+     - A vss return on met3 under the vdd band in every column, joined in every slice to the nmos
+       rows' vss: the loop is 12.9 pH and package_vds 2.0645 V at ff_cold, 15.5 mV under its row.
+     - loop estimate; row package_vds; note Supply loop inductance
+   * - 31
+     - The datasheet's characteristics are the optimistic netlist's.
+     - At 90 degrees the C-only figures are 0.3 to 0.8 dB and 3 to 5.5 points of drain efficiency
+       above the lumped ones.
+     - minor
+     - The datasheet gives the lumped figure beside each whole-amplifier figure on the C-only netlist
+       and names the lower as the guaranteed one.
+     - datasheet, Electrical characteristics
+   * - 32
+     - The null and the efficiency at phi_c trade through the lag.
+     - Each tenth more of lag load costs about 1.1 points of drain efficiency at phi_c at ss_hot on
+       the lumped netlist.
+     - serious
+     - Not bought yet: a layout study on the core before its drivers' return, which cut the output
+       wiring from 797 and 822 fF to about 611 and 634 fF, raised branch B's straps by 0.05 to
+       0.06 ohm and the vddpa loop to 1.4 pH and was not kept; the switch width and the split
+       driver's timing were not changed. The trade is recorded.
+     - three records titled Lumped netlist with drive nets in doc/attempts; pending row output_wiring
+   * - 33
+     - A done-when that only records the honest null can close with the binding row failing there.
+     - The C-only netlist's worst mismatch null is 30.5 dB while the lumped netlist's is 24.09 dB,
+       two of 20 samples under 25 dB.
+     - serious
+     - The lumped netlist's worst mismatch null stands on the pending list with its figure, while
+       CI keeps the C-only row.
+     - ``make lumped`` (the null in 20 mismatch samples); pending row lumped_null_mismatch
+   * - 34
+     - Centring the lag on a netlist like the RC one costs more than phi_c can give.
+     - The ss_cold floor on the lumped netlist needs a lag load near 1.5, about 5 points of drain
+       efficiency at phi_c at ss_hot.
+     - serious
+     - The lag was set for the binding rows on the lumped netlist (a lag load of 1.2 meets
+       null_mismatch there); on the C-only netlist, still signed off, that lag costs drain
+       efficiency at phi_c at ss_hot, which gives way first.
+     - three records titled Lumped netlist with drive nets in doc/attempts
+   * - 35
+     - The drive nets' lump, taken like the supply straps, measures the wrong path with the wrong
+       weight.
+     - The label of pg_a sits at the west end of a 188 um met2 bus that no slice's driver uses, and an
+       even DC draw weights the gates unlike their delay.
+     - serious
+     - Each drive net is solved two-ended from the final drivers' drains to the output gates of their
+       own slices and lumped as the gates' mean Elmore delay, R/3 on a uniform line; the far end's
+       R/2 gave -6.81 ps of skew at tt against 1.10 ps on the RC netlist, the mean 1.13 ps.
+     - test_straps (a line driven at one end and at both, parallel fingers, wiring, the far end of a
+       distributed line at R C / 2, weighting by capacitance); skew against the RC runs
+   * - 36
+     - A vss plane under the vdd band would meet the loop budget on paper and change nothing.
+     - A plane tied to vss anywhere counts as return in every slice while the drivers' current
+       returns through the output rows.
+     - serious
+     - The loop script counts only return joined at the devices' end, and the drawn return is joined
+       to the nmos rows' vss in every slice.
+     - test_loop_inductance (a plane joined only at the array's end does not count, one joined at the
+       devices' end does); loop estimate
+   * - 37
+     - Skew agreement at tt alone says nothing about the corners.
+     - The kit's licon contacts move from 182 and 600 ohm to 296 and 789 ohm at res high and to 104
+       and 411 ohm at res low, while Magic's RC netlist carries typical values.
+     - serious
+     - Each lumped part is split by material and scaled by the kit's corner parameters with their
+       temperature coefficients; a second lumped netlist keeps Magic's values, and both are run
+       against the RC netlist at tt, ss_hot and ss_cold.
+     - test_strap_resistance (scaling at a typical and a high corner, Magic's values kept, garbled or
+       missing netlists fail); skew runs at three corners in the note RC extraction of the core

@@ -11,9 +11,10 @@ driven at +phi and branch B at -phi, so in_a leads. At phi = 90 degrees the bran
 and the output is at its peak, and at phi = 0 the two paths cancel at the output. Each branch sees
 R_OUT = 16 ohm at the peak, which sets X = omega_0 L_M = 40 ohm and the compensation angle
 phi_c = 26.6 degrees, where each branch sees a real load. R_OUT was chosen below 25 ohm for power:
-at 16 ohm the weakest corner for power (ss_hot) still delivers 16.1 dBm with the drawn core, while the
-efficiency at phi_c keeps 1.4 points of margin at that corner and 4.1 points at ff_cold. A larger
-R_OUT would move margin from output power to back-off efficiency.
+at 16 ohm the weakest corner for power (ss_hot) still delivers 16.05 dBm with the drawn core on its
+C-only netlist and 15.70 dBm on its lumped netlist, while the efficiency at phi_c keeps 1.3 points of
+margin at that corner (2.7 on the lumped netlist) and 4.0 points at ff_cold (3.1). A larger R_OUT
+would move margin from output power to back-off efficiency.
 
 ```
  in_a --> rx --> taper --+--> lag --> core A --> out_a --> L_ra -- C_ra -- L_M --+
@@ -31,9 +32,11 @@ skewed for a short dead time, and a CMOS output inverter (2.4 mm PMOS, 0.88 mm N
 drivers and output inverters of both branches form babrix_core, which is drawn as one
 common-centroid row of unit slices. Each branch's output PMOS sits on its own rail (vddpa_a,
 vddpa_b), which the top cell joins to vddpa, the output stage's own supply. Branch A's buffer input
-carries a gate load that makes branch A's output lag branch B's by 15 ps at tt. The lag cancels the
-real part of the output at phi = 0, which comes from the path losses and from the dead time (the load
-current moves branch A's edges early and branch B's late). The IP carries its own decoupling, a drawn
+carries a gate load that makes branch A's output lag branch B's at phi = 0 by 14.9 ps at tt on the
+C-only netlist and by 1.0 ps on the lumped netlist, whose straps, gate nets and input nets, larger
+on branch B, slow branch B's edges more than branch A's. The lag cancels the real part of the output at phi = 0, which
+comes from the path losses and from the dead time (the load current moves branch A's edges early and
+branch B's late). The IP carries its own decoupling, a drawn
 array of MOS capacitance under MIM (babrix_decap) on each of vddpa and vdd, abutting the core. Every
 inductor is the lumped Q = 14 model of models/inductor_q14.spice, outside the drawn blocks.
 
@@ -65,68 +68,84 @@ The drawn blocks' ports are pins along the whole spine or edge that the level ab
 ## Results
 
 The figures below were made by `signoff run` on each configuration in signoff/ on the tree of commit
-55adc9b, 2026-12-22: signoff/babrix.toml ended SIGNOFF OPEN, signoff/babrix_core.toml SIGNOFF PASS,
-signoff/babrix_core_rc.toml SIGNOFF OPEN and signoff/babrix_decap.toml SIGNOFF PASS. `.ci/run` in a
-fresh clone of commit 1714437 repeated every figure exactly, with the same verdicts. Every
-whole-amplifier figure simulates the drawn core from its C-only extraction with parallel fingers
-merged and the decoupling arrays from their RC extraction with parallel devices merged and the series
-resistance lumped ("extracted" below), and the receivers, tapers, lag stages and network as
-schematics. The model figures come from the model bench at each corner. The corners are tt (1.80 V,
-25 C), ss_hot (1.62 V, 85 C, low R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold
-(1.98 V, -40 C, low R and C). A figure outside its limit is marked "missed".
+9c5ad82, 2026-12-22: signoff/babrix.toml ended SIGNOFF OPEN, signoff/babrix_core.toml SIGNOFF PASS,
+signoff/babrix_core_rc.toml SIGNOFF OPEN and signoff/babrix_decap.toml SIGNOFF PASS (`.ci/run` in a
+fresh clone of that commit). The sign-off simulates the drawn core from its C-only extraction with
+parallel fingers merged and the decoupling arrays from their RC extraction with parallel devices
+merged and the series resistance lumped ("extracted" below), and the receivers, tapers, lag stages and
+network as schematics. Each whole-amplifier cell gives the C-only figure, which is signed off, and
+after the slash the same bench on the lumped netlist, the merged netlist with the straps, gate nets,
+drivers' straps and input nets of the core's RC extraction lumped and scaled to the corner (`make
+lumped` on the same tree). The lumped netlist is the closer to the drawing, and the worse of the two
+is the figure to rely on. The model figures come from the model bench at each corner. The corners
+are tt (1.80 V, 25 C), ss_hot (1.62 V, 85 C, low R and C), ss_cold (1.62 V, -40 C, high R and C) and
+ff_cold (1.98 V, -40 C, low R and C). A figure outside its limit is marked "missed".
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | from | status |
 |---|---|---|---|---|---|---|---|
-| output power at 90 deg (dBm) | at least 15 | 17.71 | 16.06 | 16.85 | 18.16 | extracted | met |
-| drain efficiency at 90 deg (%) | at least 45 | 68.8 | 65.7 | 71.3 | 67.3 | extracted | met |
-| drain efficiency at phi_c (%) | at least 35 | 40.9 | 36.4 | 42.6 | 39.1 | extracted | met |
-| null, 90 deg over 0 deg (dB) | at least 25 | 47.6 | 23.34 | 22.69 | 23.50 | extracted | missed at 3 corners, out of reach |
-| null in 20 mismatch samples at tt (dB) | at least 25 | 30.5 to 51.4 | | | | extracted | met |
-| law error, 60 to 90 deg (dB) | at most 1 | 0.17 | | | | extracted | met |
-| total supply power at peak (mW) | at most 250 at tt | 134.4 | 100.3 | 104.5 | 156.6 | extracted | met |
-| efficiency maximum from phi_c (deg) | at most 10 | 20 | | | | extracted | missed, out of reach |
-| power at 45 deg over 90 deg (dB) | -4 to -2 | -3.31 | -3.55 | -3.70 | -3.07 | extracted | met |
+| output power at 90 deg (dBm) | at least 15 | 17.71 / 17.27 | 16.05 / 15.70 | 16.85 / 16.08 | 18.16 / 17.90 | extracted | met |
+| drain efficiency at 90 deg (%) | at least 45 | 68.7 / 64.6 | 65.7 / 62.5 | 71.2 / 65.7 | 67.3 / 63.8 | extracted | met |
+| drain efficiency at phi_c (%) | at least 35 | 40.8 / 41.3 | 36.3 / 37.7 | 42.5 / 43.8 | 39.0 / 38.1 | extracted | met |
+| null, 90 deg over 0 deg (dB) | at least 25 | 47.3 / 27.50 | 23.33 / 22.10 | 22.68 / 19.70 | 23.50 / 22.68 | extracted | missed at 3 corners, out of reach |
+| null in 20 mismatch samples at tt (dB) | at least 25 | 30.5 to 51.6 / 24.09 to 36.74 | | | | extracted | met; missed on the lumped netlist |
+| law error, 60 to 90 deg (dB) | at most 1 | 0.17 / 0.04 | | | | extracted | met |
+| total supply power at peak (mW) | at most 250 at tt | 134.7 / 130.9 | 100.6 / 98.0 | 104.7 / 97.7 | 156.9 / 156.2 | extracted | met |
+| efficiency maximum from phi_c (deg) | at most 10 | 20 / 20 | | | | extracted | missed, out of reach |
+| power at 45 deg over 90 deg (dB) | -4 to -2 | -3.32 / -3.02 | -3.55 / -3.27 | -3.71 / -3.39 | -3.07 / -2.88 | extracted | met |
 | receiver phase margin (deg) | at least 60 | 93.3 | 91.1 | 92.9 | 95.6 | schematic | met |
 | receiver bias start-up (ns) | at most 200 | 12.3 | 12.4 | 45.8 | 11.3 | schematic | met |
-| PAE at peak (%), stretch | at least 35 | 43.9 | 40.2 | 46.3 | 41.7 | extracted | met |
-| model against transistors at phi_c (dB) | at most 0.5 | 0.07 | 0.13 | 0.21 | 0.03 | model | met |
-| model EVM after predistortion (%), stretch | at most 3 | 0.001 | 0.11 | 0.33 | 0.31 | model | met |
-| null at tt, project row (dB) | at least 25 | 47.6 | | | | extracted | met |
-| null floors, project rows (dB) | 23.2, 22.6, 23.0 | | 23.34 | 22.69 | 23.50 | extracted | met |
-| drain excursion at 90 deg, project row (V) | at most 0.1 | 0.065 | 0.083 | 0.021 | 0.081 | extracted | met |
-| drain excursion at phi_c, project row (V) | at most 0.1 | 0.055 | 0.063 | 0.118 | 0.056 | extracted | missed at ss_cold |
-| output power at 90 deg through the package, project row (dBm) | at least 15 | 17.53 | 15.94 | 16.75 | 17.96 | extracted | met |
-| null at tt through the package, project row (dB) | at least 25 | 46.9 | | | | extracted | met |
-| largest drain-source voltage through the package, project row (V) | at most 2.08 | 1.861 | 1.727 | 1.714 | 2.079 | extracted | met |
-| largest gate-source voltage through the package, project row (V) | at most 2.08 | 1.824 | 1.645 | 1.650 | 2.007 | extracted | met |
+| PAE at peak (%), stretch | at least 35 | 43.8 / 40.8 | 40.1 / 37.8 | 46.2 / 41.5 | 41.7 / 39.5 | extracted | met |
+| model against transistors at phi_c (dB) | at most 0.5 | 0.07 / 0.12 | 0.12 / 0.17 | 0.21 / 0.29 | 0.02 / 0.02 | model | met |
+| model EVM after predistortion (%), stretch | at most 3 | 0.001 / 0.10 | 0.11 / 0.42 | 0.33 / 0.75 | 0.31 / 0.39 | model | met |
+| null at tt, project row (dB) | at least 25 | 47.3 / 27.50 | | | | extracted | met |
+| null floors, project rows (dB) | 23.2, 22.6, 23.0 | | 23.33 / 22.10 | 22.68 / 19.70 | 23.50 / 22.68 | extracted | met; missed on the lumped netlist |
+| drain excursion at 90 deg, project row (V) | at most 0.1 | 0.066 / 0.036 | 0.083 / 0.057 | 0.021 / 0.023 | 0.080 / 0.056 | extracted | met |
+| drain excursion at phi_c, project row (V) | at most 0.1 | 0.056 / 0.032 | 0.062 / 0.044 | 0.119 / 0.089 | 0.055 / 0.034 | extracted | missed at ss_cold; met on the lumped netlist |
+| output power at 90 deg through the package, project row (dBm) | at least 15 | 17.53 / 17.21 | 15.93 / 15.53 | 16.73 / 15.78 | 17.96 / 17.73 | extracted | met |
+| null at tt through the package, project row (dB) | at least 25 | 46.8 / 27.7 | | | | extracted | met |
+| largest drain-source voltage through the package, project row (V) | at most 2.08 | 1.858 / 1.829 | 1.718 / 1.693 | 1.688 / 1.687 | 2.065 / 2.046 | extracted | met |
+| largest gate-source voltage through the package, project row (V) | at most 2.08 | 1.838 / 1.812 | 1.656 / 1.627 | 1.655 / 1.630 | 2.016 / 2.011 | extracted | met |
 | largest output switch resistance, core alone, C-only (ohm) | at most 1.8 | 1.38 | 1.74 | | 1.12 | extracted | met |
 | the same on the RC extraction (ohm) | at most 1.8 | 2.09 | 2.46 | | 1.84 | extracted, RC | missed |
 | decoupling array's series resistance at 900 MHz (ohm) | at most 0.3 | 0.137 | 0.143 | 0.131 | | extracted, RC | met |
 | decoupling array's capacitance (pF) | | 344.7 | 333.9 | 352.9 | | extracted, RC | printed |
-| A to B skew at the core outputs, phi = 0 (ps) | | 14.8 | 16.8 | 10.6 | 13.1 | extracted | printed |
-| largest drain-source voltage, ideal supplies (V) | | 1.865 | 1.703 | 1.641 | 2.061 | extracted | printed |
+| A to B skew at the core outputs, phi = 0 (ps) | | 14.9 / 1.0 | 16.9 / 3.4 | 10.7 / -7.9 | 13.2 / 4.9 | extracted | printed |
+| largest drain-source voltage, ideal supplies (V) | | 1.866 / 1.839 | 1.703 / 1.676 | 1.641 / 1.651 | 2.060 / 2.047 | extracted | printed |
 
 The core-alone rows run at tt, ss_hot and ff_cold, the corners of the core's configurations, and the
 array's at tt, ss_hot and ss_cold. At ff_cold the output devices see up to 2.06 V with ideal supplies
-and 2.08 V through the package, above the 1.95 V to which the kit documents their models. The null at
-the capacitance corners is bounded near 24 dB by MIM detuning of C_B and C_ra against fixed inductors,
-and the efficiency maximum lies on the edge of the sweep because drain switching loss and branch B's
-harmonics do not depend on phi. Both rows are recorded as out of reach with three attempts each in
-doc/attempts. The drain excursion at phi_c can be cut below 0.1 V at ss_cold only by giving up
-efficiency at phi_c (four attempts). The switch resistance on the RC extraction carries 0.53 to
-0.62 ohm of access through the fingers' diffusion and licon contacts, and meeting it takes switches so
-wide that drain efficiency at phi_c falls under its row (three attempts). Every missed figure stands
-on the pending list (signoff/pending) with its reason.
+and 2.065 V through the package, above the 1.95 V to which the kit documents their models. The null
+at the capacitance corners is bounded near 24 dB by MIM detuning of C_B and C_ra against fixed
+inductors, and the efficiency maximum lies on the edge of the sweep because drain switching loss and
+branch B's harmonics do not depend on phi. Both rows are recorded as out of reach with three attempts
+each in doc/attempts. The drain excursion at phi_c can be cut below 0.1 V at ss_cold on the C-only
+netlist only by giving up efficiency at phi_c (four attempts). The switch resistance on the RC
+extraction carries 0.53 to 0.62 ohm of access through the fingers' diffusion and licon contacts, and
+meeting it takes switches so wide that drain efficiency at phi_c falls under its row (three attempts).
+
+On the lumped netlist the C-only design's lag leaves 1.0 ps of skew at tt and -7.9 ps at ss_cold,
+so it misses the three null floors and the null in mismatch (two of 20 samples under 25 dB), while
+the excursion rows hold there. A longer lag for branch A meets the null in mismatch at a lag load
+of 1.2 and the ss_cold floor at 1.6, but no lag meets the ss_hot floor, and each tenth of lag load
+costs about 1.1 points of drain efficiency at phi_c at ss_hot: the lag of 1.2 already takes the
+C-only netlist to 33.9 % there, under its row (three attempts). The C-only netlist stays the
+signed-off one. At Magic's resistances the lumped netlist's A to B skew agrees with Magic's RC netlist of the
+core within 0.03 ps at tt, 0.58 ps at ss_hot and 0.30 ps at ss_cold; scaled to the corner, as the
+whole-amplifier runs take it, it differs by 0.15, 2.19 and 0.83 ps, since the RC netlist keeps
+typical resistances at every corner (note RC extraction of the core). Every missed figure stands on the
+pending list (signoff/pending) with its reason.
 
 ## Drawn blocks
 
 ![babrix_core](doc/layout.png)
 
-babrix_core (188.2 um by 91.0 um, 17,130 um2) holds both branches' final drivers and output
+babrix_core (188.8 um by 91.0 um, 17,184 um2) holds both branches' final drivers and output
 inverters as four unit slices a branch in one row, ABBAABBA, with dummy columns at the ends and a
 guard ring around each device type. Each branch's rail runs on met3 over its pmos rows and on met4 over
 the nmos rows, over vss on met3, north to stacked spines; the outputs rise through via stacks on every
-drain bus to met5 plates and run south to their spines. babrix_decap (207.75 um by 217.4 um) holds
+drain bus to met5 plates and run south to their spines. The drivers' vdd band runs on met4 over a
+met3 vss plate in every column, joined in every slice to the nmos rows' vss, so that the drivers'
+current returns under its supply. babrix_decap (207.75 um by 217.4 um) holds
 840 nfet_01v8 fingers of W = 20 um and L = 2 um under 70 MIM units; one array abuts the core's north
 edge on vddpa and one its west edge on vdd. signoff/babrix_core.toml, signoff/babrix_core_rc.toml and
 signoff/babrix_decap.toml find no DRC error in the kit's KLayout deck or Magic's full rules and an LVS
@@ -137,31 +156,30 @@ pictures are made by scripts/layout_picture.py (`make picture`).
 
 | figure | value | budget | source |
 |---|---|---|---|
-| strap resistance of branch A's pull-up and pull-down (ohm) | 0.67, 0.77 | | `make extract` of commit 13dd96d, RC extraction |
-| the same, branch B (ohm) | 0.72, 0.83 | | the same |
+| strap resistance of branch A's pull-up and pull-down (ohm) | 0.67, 0.80 | | `make extract` of commit 9c5ad82, RC extraction |
+| the same, branch B (ohm) | 0.72, 0.86 | | the same |
 | of which the fingers' access through diffusion and contacts (ohm) | 0.53, 0.62 | | the same |
-| metal straps, branch A and branch B (ohm) | 0.14 to 0.15, 0.20 to 0.21 | 0.1 per branch | the same |
+| metal straps, branch A and branch B (ohm) | 0.14 to 0.18, 0.20 to 0.24 | 0.1 per branch | the same |
 | the first drawn core's straps, branch A's pull-up and pull-down (ohm) | 0.93, 1.17 | | `make rc` of commit 9b36a6a |
-| wiring capacitance on out_a, out_b (fF) | 797, 822 | 300 each | `make extract` of commit 13dd96d |
-| loop inductance from the output stage to vddpa's array (pH, estimate) | 1.0 | 20 | `make extract` of commit 13dd96d |
-| loop inductance from the drivers to vdd's array (pH, estimate) | 64 | | the same |
+| wiring capacitance on out_a, out_b (fF) | 806, 832 | 300 each | `make extract` of commit 9c5ad82 |
+| loop inductance from the output stage to vddpa's array (pH, estimate) | 1.0 | 20 | the same |
+| loop inductance from the drivers to vdd's array (pH, estimate) | 12.9 | 20 | the same |
 
 The metal straps and the wiring still miss their budgets, and both stand on the pending list. The
-whole amplifier on the merged netlist with the strap resistance lumped in series meets every row
-that the C-only netlist meets except the null floor at ss_cold, excursion_peak and package_vds at
-ff_cold, and a longer lag that meets the floor costs drain efficiency at phi_c, so the C-only netlist stays the
-signed-off one and the lumped figures are recorded beside it (note RC extraction of the core). On
-Magic's RC netlist at tt the straps cost 0.41 dB of output power and 3.6 points of drain efficiency at
-90 degrees and leave the null at 27.5 dB, so every row at tt holds there (`make rc`, 2026-12-22). The
-notes The drawn core, The decoupling array, Supply loop inductance and Supply pins through a package
-give the details.
+drivers' loop was 63.9 pH before their return was drawn in every column; with 12.9 pH the largest
+drain-source voltage through the package at ff_cold is 2.065 V, 15 mV under its 2.08 V row, against
+2.079 V before. On Magic's RC netlist at tt, on the layout before that return, the straps cost
+0.41 dB of output power and 3.6 points of drain efficiency at 90 degrees and left the null at
+27.5 dB (`make rc`, 2026-12-22). The notes The drawn core, RC extraction of the core, The decoupling
+array, Supply loop inductance and Supply pins through a package give the details.
 
 ## Studies outside CI
 
 | study | command | note |
 |---|---|---|
 | each block's shortest bench at the corner crossings | `make crossings` | Corner crossings |
-| every whole-amplifier bench on the merged netlist with the straps lumped | `make lumped` | RC extraction of the core |
+| every whole-amplifier bench on the lumped netlist, and the null in 20 mismatch samples | `make lumped` | RC extraction of the core |
+| the A to B skew at phi = 0 on the RC, lumped or C-only netlist of the core | `signoff sim extra/rc.toml skew -D core=NETLIST` | RC extraction of the core |
 | peak, null and phic on Magic's RC netlist of the core | `make rc` | RC extraction of the core |
 | the package benches with a shorter vss bond wire | `make package` | Supply pins through a package |
 
@@ -188,7 +206,7 @@ from its runs (doc/plots, committed).
 | cells/ | one block a file: babrix_rx, babrix_taper, babrix_lag (with branch A's lag load), babrix_core (as the unit slices that are drawn), babrix_net, babrix_decap (as the drawn array), and the top babrix |
 | layout/ | the klayout.db scripts that draw babrix_core and babrix_decap |
 | benches/ | ngspice testbenches: the whole-amplifier benches share inputs.spice and their control scripts and take their supplies from amplifier.spice (ideal) or package.spice; core.sp and decap.sp are the drawn blocks' own benches |
-| babrix/ | the spectrum measurement, the benches' post script, the merged extraction, the strap resistance of an RC extraction, and the model: the network and switch model, the 16-QAM signal with predistortion, the noise estimate and the model's command bench |
+| babrix/ | the spectrum measurement, the benches' post script, the merged extraction, the output devices' own nodes in a netlist of the core, the strap and drive-net resistance of an RC extraction, and the model: the network and switch model, the 16-QAM signal with predistortion, the noise estimate and the model's command bench |
 | signoff/ | the sign-off configurations (the whole amplifier, the drawn core C-only and with its RC extraction, and the decoupling array), the locked limits and the pending list |
 | extra/ | configurations run outside CI: the crossings and the runs on the RC netlist |
 | tests/ | pytest cases, test inputs in tests/cases and the planted faults in tests/faults |

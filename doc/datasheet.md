@@ -80,17 +80,20 @@ Operation beyond these limits was not simulated, and the device models are not d
 ### Device voltages
 
 During the dead time of the split driver the load current moves the output drains beyond the rails
-(drain excursion). With ideal supplies the output devices see up to 2.06 V drain-source and 2.03 V
-gate-source at ff_cold (1.98 V, -40 C). Through the package (1 nH and 0.1 ohm in each supply and
-ground bond wire, with the IP's decoupling arrays) they see up to 2.079 V drain-source and 2.007 V
-gate-source at ff_cold, against the project rows' 2.08 V, which is the highest supply of 1.98 V plus
-the 0.1 V bound on the excursion. Both are above the kit's documented 1.95 V.
+(drain excursion). With ideal supplies the output devices see up to 2.060 V drain-source and 2.026 V
+gate-source at ff_cold (1.98 V, -40 C) on the C-only netlist, and 2.047 V and 2.019 V on the lumped
+netlist, read at the devices' own nodes. Through the package (1 nH and 0.1 ohm in each supply and
+ground bond wire, with the IP's decoupling arrays) they see up to 2.065 V drain-source and 2.016 V
+gate-source at ff_cold (2.046 V and 2.011 V lumped), against the project rows' 2.08 V, which is the
+highest supply of 1.98 V plus the 0.1 V bound on the excursion. All are above the kit's documented
+1.95 V.
 
 With ideal supplies the excursion stays at or below 0.083 V at peak at the four sign-off corners, and
-at phi_c it reaches 0.118 V at ss_cold against the project's 0.1 V bound. Through the package the
-excursion at peak reaches 0.107 V at ss_hot and 0.104 V at ss_cold. The vss bond wire carries the
-load's return current, which no decoupling on the die bypasses. No row bounds the excursion through
-the package, while the package rows bound the device voltages.
+at phi_c it reaches 0.119 V at ss_cold on the C-only netlist against the project's 0.1 V bound, and
+0.089 V on the lumped netlist, whose devices sit behind their straps. Through the package the
+excursion at peak reaches 0.099 V at ss_hot and 0.077 V at ss_cold (0.078 and 0.077 V lumped). The
+vss bond wire carries the load's return current, which no decoupling on the die bypasses. No row
+bounds the excursion through the package, while the package rows bound the device voltages.
 
 The thin gate oxide of the decoupling arrays holds the full supply for as long as the IP is powered,
 up to 1.98 V at ff_cold, 30 mV above 1.95 V. Hot-carrier ageing and gate-oxide life at these voltages
@@ -113,19 +116,23 @@ The IP carries one decoupling array between vddpa and vss and one between vdd an
 the output core. Each array holds 334 pF at ss_hot, its lowest, 345 pF at tt and 353 pF at ss_cold,
 with 0.13 to 0.14 ohm of series resistance at 900 MHz. The loop from the output stage through its
 supply straps to the array and back through vss is estimated from the drawn geometry at 1.0 pH for
-vddpa, against a budget of 20 pH, and at 64 pH for vdd, which has no budget. Magic extracts no
-inductance, so both loops are estimates (scripts/loop_inductance.py, `make extract`).
+vddpa, and the loop from the final drivers through the vdd band and the vss return under it at
+12.9 pH for vdd, both against a budget of 20 pH. Magic extracts no inductance, so both loops are
+estimates (scripts/loop_inductance.py, `make extract`), which count only return metal joined to vss
+at the devices' end of each slice.
 
 The package benches of the sign-off put 1 nH and 0.1 ohm in each supply and ground bond wire (vdd,
 vddpa and vss) with nothing else between the wires and the IP. The arrays sit behind their estimated
 loop inductance with the series resistance of their extraction, and out, in_a and in_b have no bond
-wire. With this package the output power at 90 degrees stays at or above 15.94 dBm at every corner,
-the null at tt is 46.9 dB, and the device voltages are those of Device voltages. The sign-off run
+wire. With this package the output power at 90 degrees stays at or above 15.93 dBm at every corner
+(15.53 dBm on the lumped netlist), the null at tt is 46.8 dB (27.7 dB), and the device voltages are
+those of Device voltages. The sign-off run
 simulates no other package, and it runs the null through the package at tt only. The vss wire carries
-the load's return current, so a shorter vss path keeps more margin: with 0.5 nH in the vss wire (two
-bond wires) the drain-source voltage at ff_cold falls from 2.079 to 2.070 V and the excursion at ss_hot
-from 0.107 to 0.101 V, and with 0.25 nH to 2.063 V and 0.095 V (`make package` on commit 95811ba,
-2026-12-22). A package with at least two vss bond wires is recommended.
+the load's return current. With 0.5 nH in the vss wire (two bond wires) the excursion at ss_hot falls
+from 0.099 to 0.093 V, but the drain-source voltage at ff_cold rises from 2.065 to 2.079 V, and with
+0.25 nH the figures are 0.089 V and 2.071 V (`make package` on commit 9c5ad82, 2026-12-22, C-only
+netlist). Every row holds with each of these wires; a package with another vss path should be
+simulated with its own wires before the margin of the drain-source voltage is relied on.
 
 ## Electrical characteristics
 
@@ -141,57 +148,67 @@ array alone at tt, ss_hot and ss_cold, the corners of their own configurations.
 | ff_cold | fast | 1.98 V | -40 C | low |
 
 Every figure of this datasheet without another run named comes from the sign-off run of commit
-55adc9b on 2026-12-22, which is `signoff run` on signoff/babrix.toml, signoff/babrix_core.toml,
-signoff/babrix_core_rc.toml and signoff/babrix_decap.toml. `.ci/run` in a fresh clone of commit
-1714437 repeated every figure exactly. The source column says what made each
-figure:
+9c5ad82 on 2026-12-22, which is `signoff run` on signoff/babrix.toml, signoff/babrix_core.toml,
+signoff/babrix_core_rc.toml and signoff/babrix_decap.toml in `.ci/run` on a fresh clone of that
+commit, and every lumped figure from `make lumped` on the same tree. The source column says what made
+each figure:
 - extracted figures simulate the whole amplifier in ngspice with the drawn core from its C-only
   extraction (parallel fingers merged), the decoupling arrays from their RC extraction (parallel
   devices merged and each port's series resistance lumped), and the other blocks as schematics. The
-  core-alone row simulates the core's C-only extraction with the network as its load.
+  core-alone row simulates the core's C-only extraction with the network as its load. These are the
+  signed-off figures.
+- extracted / lumped figures give the same bench after the slash on the lumped netlist: the merged
+  netlist with the straps, the gate nets, the final drivers' own straps and the input nets of the
+  core's RC extraction lumped in, each scaled to the corner's resistors and temperature. It is the
+  netlist closest to the drawing and is not signed off; where the two differ, the worse of the two is
+  the figure to design with.
 - extracted, RC figures simulate one drawn block alone from Magic's RC extraction, the core with the
   network as its load and the decoupling array driven across its two ports.
 - schematic figures simulate the receiver alone.
-- model figures come from the behavioural model, run by the model bench at each corner.
+- model figures come from the behavioural model, run by the model bench at each corner, on the
+  C-only netlist and after the slash on the lumped one.
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | unit | source |
 |---|---|---|---|---|---|---|
-| output power at phi = 90 deg | 17.71 | 16.06 | 16.85 | 18.16 | dBm | extracted |
-| output power at phi_c | 10.26 | 8.31 | 9.07 | 11.14 | dBm | extracted |
-| drain efficiency at 90 deg (fundamental over vddpa power) | 68.8 | 65.7 | 71.3 | 67.3 | % | extracted |
-| drain efficiency at phi_c | 40.9 | 36.4 | 42.6 | 39.1 | % | extracted |
-| total supply power at 90 deg | 134.4 | 100.3 | 104.5 | 156.6 | mW | extracted |
-| PAE at 90 deg, on total supply power | 43.9 | 40.2 | 46.3 | 41.7 | % | extracted |
-| output power at 45 deg against 90 deg | -3.31 | -3.55 | -3.70 | -3.07 | dB | extracted |
-| null, fundamental at 90 deg over 0 deg | 47.6 | 23.34 | 22.69 | 23.50 | dB | extracted |
-| branch A lag at the drains, phi = 0 | 14.8 | 16.8 | 10.6 | 13.1 | ps | extracted |
-| drain excursion at 90 deg | 0.065 | 0.083 | 0.021 | 0.081 | V | extracted |
-| drain excursion at phi_c | 0.055 | 0.062 | 0.118 | 0.055 | V | extracted |
-| largest drain-source voltage, output devices | 1.87 | 1.70 | 1.64 | 2.06 | V | extracted |
-| largest gate-source voltage, output devices | 1.85 | 1.66 | 1.67 | 2.03 | V | extracted |
-| output power at 90 deg, through the package | 17.53 | 15.94 | 16.75 | 17.96 | dBm | extracted |
-| drain efficiency at 90 deg, through the package | 68.9 | 64.0 | 68.7 | 67.4 | % | extracted |
-| null, through the package | 46.9 | | | | dB | extracted |
-| drain excursion at 90 deg, through the package | 0.055 | 0.107 | 0.104 | 0.092 | V | extracted |
-| largest drain-source voltage, output devices, through the package | 1.861 | 1.727 | 1.714 | 2.079 | V | extracted |
-| largest gate-source voltage, output devices, through the package | 1.824 | 1.645 | 1.650 | 2.007 | V | extracted |
+| output power at phi = 90 deg | 17.71 / 17.27 | 16.05 / 15.70 | 16.85 / 16.08 | 18.16 / 17.90 | dBm | extracted / lumped |
+| output power at phi_c | 10.26 / 10.41 | 8.31 / 8.53 | 9.06 / 9.08 | 11.13 / 11.26 | dBm | extracted / lumped |
+| drain efficiency at 90 deg (fundamental over vddpa power) | 68.7 / 64.6 | 65.7 / 62.5 | 71.2 / 65.7 | 67.3 / 63.8 | % | extracted / lumped |
+| drain efficiency at phi_c | 40.8 / 41.3 | 36.3 / 37.7 | 42.5 / 43.8 | 39.0 / 38.1 | % | extracted / lumped |
+| total supply power at 90 deg | 134.7 / 130.9 | 100.6 / 98.0 | 104.7 / 97.7 | 156.9 / 156.2 | mW | extracted / lumped |
+| PAE at 90 deg, on total supply power | 43.8 / 40.8 | 40.1 / 37.8 | 46.2 / 41.5 | 41.7 / 39.5 | % | extracted / lumped |
+| output power at 45 deg against 90 deg | -3.32 / -3.02 | -3.55 / -3.27 | -3.71 / -3.39 | -3.07 / -2.88 | dB | extracted / lumped |
+| null, fundamental at 90 deg over 0 deg | 47.3 / 27.5 | 23.33 / 22.10 | 22.68 / 19.70 | 23.50 / 22.68 | dB | extracted / lumped |
+| branch A lag at the drains, phi = 0 | 14.9 / 1.0 | 16.9 / 3.4 | 10.7 / -7.9 | 13.2 / 4.9 | ps | extracted / lumped |
+| drain excursion at 90 deg | 0.066 / 0.036 | 0.083 / 0.057 | 0.021 / 0.023 | 0.080 / 0.056 | V | extracted / lumped |
+| drain excursion at phi_c | 0.056 / 0.032 | 0.062 / 0.044 | 0.119 / 0.089 | 0.055 / 0.034 | V | extracted / lumped |
+| largest drain-source voltage, output devices | 1.87 / 1.84 | 1.70 / 1.68 | 1.64 / 1.65 | 2.06 / 2.05 | V | extracted / lumped |
+| largest gate-source voltage, output devices | 1.85 / 1.82 | 1.66 / 1.64 | 1.67 / 1.64 | 2.03 / 2.02 | V | extracted / lumped |
+| output power at 90 deg, through the package | 17.53 / 17.21 | 15.93 / 15.53 | 16.73 / 15.78 | 17.96 / 17.73 | dBm | extracted / lumped |
+| drain efficiency at 90 deg, through the package | 68.8 / 64.9 | 64.0 / 60.6 | 68.7 / 61.5 | 67.3 / 64.0 | % | extracted / lumped |
+| null, through the package | 46.8 / 27.7 | | | | dB | extracted / lumped |
+| drain excursion at 90 deg, through the package | 0.052 / 0.025 | 0.099 / 0.078 | 0.077 / 0.077 | 0.072 / 0.046 | V | extracted / lumped |
+| largest drain-source voltage, output devices, through the package | 1.858 / 1.829 | 1.718 / 1.693 | 1.688 / 1.687 | 2.065 / 2.046 | V | extracted / lumped |
+| largest gate-source voltage, output devices, through the package | 1.838 / 1.812 | 1.656 / 1.627 | 1.655 / 1.630 | 2.016 / 2.011 | V | extracted / lumped |
 | output switch resistance, largest, core alone | 1.38 | 1.74 | | 1.12 | ohm | extracted |
 | output switch resistance, largest, core alone with its straps | 2.09 | 2.46 | | 1.84 | ohm | extracted, RC |
 | decoupling array capacitance at 900 MHz | 345 | 334 | 353 | | pF | extracted, RC |
 | decoupling array series resistance at 900 MHz | 0.137 | 0.143 | 0.131 | | ohm | extracted, RC |
 | receiver loop phase margin | 93.3 | 91.1 | 92.9 | 95.6 | deg | schematic |
 | receiver bias start-up after the supply | 12.3 | 12.4 | 45.8 | 11.3 | ns | schematic |
-| output power at phi_c | 10.33 | 8.44 | 9.28 | 11.16 | dBm | model |
-| model against transistors at phi_c | 0.07 | 0.13 | 0.21 | 0.03 | dB | model |
-| AM-PM at phi_c against 90 deg | 0.76 | -7.33 | 9.15 | -7.43 | deg | model |
+| output power at phi_c | 10.32 / 10.53 | 8.43 / 8.71 | 9.27 / 9.38 | 11.16 / 11.28 | dBm | model |
+| model against transistors at phi_c | 0.07 / 0.12 | 0.12 / 0.17 | 0.21 / 0.29 | 0.02 / 0.02 | dB | model |
+| AM-PM at phi_c against 90 deg | 0.77 / 0.96 | -7.33 / -6.27 | 9.18 / 9.15 | -7.44 / -6.99 | deg | model |
 
 Through the package, drain efficiency is taken on the vddpa power at the board side of the bond
 wire, so the loss in the wires counts against the IP, and the device voltages and the excursion are
 taken against the die's vddpa and vss. On the RC extraction the largest switch of the core is branch
 B's pull-up at every corner, and on the C-only extraction the pull-ups of both branches are equal.
 
-At typical the output follows sin^2(phi) within 0.17 dB from 60 to 90 degrees (extracted). In 20
-mismatch samples at tt the null stays between 30.5 and 51.4 dB (extracted). The null at the
+At typical the output follows sin^2(phi) within 0.17 dB from 60 to 90 degrees (extracted; 0.04 dB
+lumped). In 20 mismatch samples at tt the null stays between 30.5 and 51.6 dB (extracted), and
+between 24.09 and 36.74 dB on the lumped netlist, where two samples fall under 25 dB: the lag that
+centres the null on the C-only netlist leaves 1.0 ps of skew at tt on the lumped one and -7.9 ps at
+ss_cold. The null at the
 capacitance corners is bounded near 24 dB by the MIMs' process spread against fixed inductors, which
 detunes path B (see Out-of-reach rows and open items).
 
@@ -210,12 +227,15 @@ Their absolute level hardly changes with phi, so the level in dBc rises as the c
 
 | harmonic | at 90 deg, tt (dBc) | at phi_c, tt (dBc) | highest level at the port, any corner (dBm) | where | rejection needed for -30 dBm |
 |---|---|---|---|---|---|
-| H2, 1.8 GHz | -28.3 | -21.3 | -4.1 | ss_cold, phi_c | 25.9 dB |
-| H3, 2.7 GHz | -16.1 | -8.6 | +2.9 | ff_cold, 90 deg | 32.9 dB |
-| H5, 4.5 GHz | -22.4 | -14.7 | -3.0 | ff_cold, phi_c | 27.0 dB |
+| H2, 1.8 GHz | -28.2 / -24.5 | -21.2 / -17.6 | -4.1 / -1.5 | ss_cold, phi_c | 28.5 dB (30.2 dB through the package) |
+| H3, 2.7 GHz | -16.1 / -16.4 | -8.6 / -9.3 | +2.9 / +2.7 | ff_cold, 90 deg and phi_c | 32.9 dB |
+| H5, 4.5 GHz | -22.4 / -23.9 | -14.7 / -16.3 | -3.0 / -3.6 | ff_cold, phi_c | 27.0 dB |
 
-The levels are from the peak and phic benches (extracted), at the four corners, and each is the
-output power plus its level in dBc. The package benches stay below these highest levels. The fourth
+The levels are from the peak and phic benches, at the four corners, on the C-only netlist and after
+the slash on the lumped netlist, and each is the output power plus its level in dBc. The rejection
+column takes the worse of the two. On the C-only netlist the package benches stay below these highest
+levels; on the lumped netlist the package bench at 90 degrees puts H2 at +0.2 dBm at ss_cold, 1.7 dB
+above its level with ideal supplies. The fourth
 and sixth and higher harmonics are not reported. A radio must place a filter between out and the
 antenna that rejects these harmonics by the difference between their level and its own spurious
 limit. The table works it out for an example limit of -30 dBm. The filter's loss at 900 MHz comes off
@@ -269,16 +289,17 @@ The linearity figures run a 16-QAM signal through the model at each corner:
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | unit | source |
 |---|---|---|---|---|---|---|
-| EVM without predistortion | 0.74 | 4.18 | 4.28 | 3.76 | % | model |
-| EVM with predistortion | 0.001 | 0.11 | 0.33 | 0.31 | % | model |
-| ACPR without predistortion | -45.8 | -31.3 | -31.2 | -32.2 | dBc | model |
-| ACPR with predistortion | -51.9 | -50.8 | -46.6 | -47.0 | dBc | model |
-| worst mismatch sample: null | 30.2 | 21.7 | 22.0 | 23.4 | dB | model |
-| worst mismatch sample: branch A delay | 3.41 | 4.89 | -4.14 | -1.41 | deg | model |
-| EVM with predistortion, worst mismatch sample | 1.68 | 2.39 | 1.72 | 0.74 | % | model |
-| ACPR with predistortion, worst mismatch sample | -39.1 | -36.0 | -38.5 | -44.0 | dBc | model |
+| EVM without predistortion | 0.76 / 1.76 | 4.19 / 3.88 | 4.29 / 4.55 | 3.76 / 3.83 | % | model |
+| EVM with predistortion | 0.001 / 0.10 | 0.11 / 0.42 | 0.33 / 0.75 | 0.31 / 0.39 | % | model |
+| ACPR without predistortion | -45.6 / -38.2 | -31.3 / -31.7 | -31.2 / -30.4 | -32.2 / -32.0 | dBc | model |
+| ACPR with predistortion | -51.9 / -50.9 | -50.8 / -45.2 | -46.6 / -40.9 | -47.0 / -45.6 | dBc | model |
+| worst mismatch sample: null | 30.2 / 24.1 | 21.7 / 20.7 | 21.9 / 18.3 | 23.4 / 22.2 | dB | model |
+| worst mismatch sample: branch A delay | 3.37 / -2.47 | 4.83 / -3.84 | -4.37 / -4.35 | -1.45 / -1.45 | deg | model |
+| EVM with predistortion, worst mismatch sample | 1.66 / 1.10 | 2.36 / 1.69 | 1.80 / 1.80 | 0.76 / 0.80 | % | model |
+| ACPR with predistortion, worst mismatch sample | -39.2 / -42.3 | -36.1 / -38.3 | -38.1 / -37.0 | -43.9 / -43.1 | dBc | model |
 
-The table for each corner is built from the model of that corner, and the predistortion removes
+Each cell gives the model built on the C-only netlist and after the slash the one built on the
+lumped netlist. The table for each corner is built from the model of that corner, and the predistortion removes
 nearly all of the error, since the model is memoryless and the table is its inverse. The residual
 comes from the null floor, below which the amplifier can't make an amplitude and the table clips. The
 mismatch rows keep the nominal table while the amplifier carries the branch imbalance of the worst of
@@ -303,34 +324,38 @@ but the combiner's compensation then works against it and drain efficiency at ph
 order matters. The receivers are AC coupled and settle within 46 ns of the supply reaching 90 %
 (45.8 ns at ss_cold). For linear modulation, apply the predistortion of the Linearity section, built
 at the part's own corner, to the wanted amplitude and phase before the split. The null floor limits
-the smallest amplitude to about 23 dB below the peak at the capacitance corners and to about 46 dB at
-typical, where the model that builds the table reads 45.7 dB and the transistors 47.6 dB.
+the smallest amplitude to about 23 dB below the peak at the capacitance corners and to about 45 dB at
+typical on the C-only netlist, where the model that builds the table reads 45.4 dB and the
+transistors 47.3 dB; on the lumped netlist the floor is 27.5 dB at typical and 19.7 dB at ss_cold.
 
 ## Out-of-reach rows and open items
 
 | row | limit | best figure | reason |
 |---|---|---|---|
-| null at every corner | at least 25 dB | 23.34, 22.69 and 23.50 dB at ss_hot, ss_cold and ff_cold | the MIMs move by +11.5 % or -11 % against fixed inductors, which detunes path B and bounds the null below 24.9 dB (three attempts recorded) |
+| null at every corner | at least 25 dB | 23.33, 22.68 and 23.50 dB at ss_hot, ss_cold and ff_cold | the MIMs move by +11.5 % or -11 % against fixed inductors, which detunes path B and bounds the null below 24.9 dB (three attempts recorded) |
 | drain-efficiency maximum within 10 deg of phi_c | at most 10 deg | 20 deg, on the sweep's edge | drain switching loss and branch B's harmonics do not depend on phi, so efficiency keeps rising past phi_c (three attempts recorded) |
-| drain excursion at phi_c (project row) | at most 0.1 V | 0.118 V at ss_cold | a shorter dead time of the split driver reaches 0.1 V only by giving up the efficiency row at phi_c (four attempts recorded) |
+| drain excursion at phi_c (project row) | at most 0.1 V | 0.119 V at ss_cold (0.089 V on the lumped netlist) | a shorter dead time of the split driver reaches 0.1 V only by giving up the efficiency row at phi_c (four attempts recorded) |
 | output switch resistance on the RC extraction (core_ron) | at most 1.8 ohm | 2.09, 2.46 and 1.84 ohm at tt, ss_hot and ff_cold | the access through the fingers' diffusion and contacts adds about 0.53 ohm to each pull-up, so the row needs about 3.2 mm of PMOS, which costs the efficiency row at phi_c (three attempts recorded) |
-| strap resistance a branch (architecture budget) | 0.1 ohm | metal straps of 0.14 to 0.21 ohm a switch, plus 0.53 to 0.62 ohm of access through the fingers' diffusion and contacts | the access falls only as the switch widens, and wider metal adds wiring capacitance on the outputs |
-| wiring capacitance on out_a and out_b (architecture budget) | 0.3 pF each | 0.80 and 0.82 pF | 475 fF of out_a's lies between out_a and its rail, mostly the coupling between the PMOS fingers' source and drain strips and of the output plate over the rail |
+| strap resistance a branch (architecture budget) | 0.1 ohm | metal straps of 0.14 to 0.24 ohm a switch, plus 0.53 to 0.62 ohm of access through the fingers' diffusion and contacts | the access falls only as the switch widens, and wider metal adds wiring capacitance on the outputs |
+| wiring capacitance on out_a and out_b (architecture budget) | 0.3 pF each | 0.81 and 0.83 pF | about 475 fF of out_a's lies between out_a and its rail (layout of commit 13dd96d), mostly the coupling between the PMOS fingers' source and drain strips and of the output plate over the rail |
+| null floors on the lumped netlist (project rows) | 23.2, 22.6 and 23.0 dB | 22.10, 19.70 and 22.68 dB at ss_hot, ss_cold and ff_cold | the lag set on the C-only netlist leaves -7.9 ps of skew at ss_cold on the lumped one; a longer lag costs drain efficiency at phi_c at ss_hot (three attempts recorded) |
+| null in 20 mismatch samples on the lumped netlist | at least 25 dB | 24.09 dB, two samples under | the same lag; the C-only row that the sign-off judges is met at 30.5 dB |
 
 The first two rows are recorded as out of reach in the locked limits and are still simulated and
 printed. signoff/babrix.toml ends SIGNOFF OPEN on the first three rows and on the rows of the supply
 switching mode, and signoff/babrix_core_rc.toml on core_ron. signoff/babrix_core.toml and
 signoff/babrix_decap.toml end SIGNOFF PASS. The strap and wiring figures are from `make extract` of
-commit 13dd96d, whose layout is that of 55adc9b.
+commit 9c5ad82, whose layout is that of commit 5e43b68.
 
-The signed-off figures simulate the core's C-only extraction, which leaves out the straps. The whole
-amplifier on the merged netlist with each switch's strap resistance lumped in series misses the null
-floor at ss_cold (22.05 dB against 22.6 dB), excursion_peak at ff_cold (0.105 V against 0.1 V) and
-package_vds at ff_cold (2.088 V against 2.08 V). A
-longer lag for branch A meets the floors on that netlist but lowers drain efficiency at phi_c to
-34.2 % at ss_hot, below its 35 % row. The C-only netlist therefore stays the signed-off one, and three
-attempts are recorded (`make lumped` and `signoff sim` on the lumped netlist of the layout of commit
-13dd96d, 2026-12-22).
+The signed-off figures simulate the core's C-only extraction, which leaves out the straps and the
+gate and input nets' resistance. On the lumped netlist, which carries them, the whole amplifier
+misses the three null floors and the null in mismatch, which the C-only netlist meets, and meets the
+excursion row at phi_c, which the C-only netlist misses. Branch A's lag lengthened by a fifth meets
+the null in mismatch on the lumped netlist but costs drain efficiency at phi_c on the C-only one at
+ss_hot, and no lag meets the floors and that row on both netlists at once, so the C-only netlist
+stays the signed-off one; three attempts are recorded (`make lumped` and `signoff sim` on the lumped
+netlist of commit 9c5ad82, 2026-12-22). On Magic's resistance values the lumped netlist's A to B
+skew agrees with the RC netlist's within 0.03, 0.58 and 0.30 ps at tt, ss_hot and ss_cold.
 
 The supply switching mode (the rail switches, their logic and its benches) is not built yet, and its
 rows print as not measured. Every open item stands on the pending list (signoff/pending) with its
@@ -340,7 +365,7 @@ figures and the run that made them.
 
 ![babrix_core](layout.png)
 
-babrix_core measures 188.2 by 91.0 um (17,130 um2). Each branch is four unit slices, and the eight
+babrix_core measures 188.8 by 91.0 um (17,184 um2). Each branch is four unit slices, and the eight
 slices stand in one row, ABBAABBA, with a dummy column at each end, so that a linear gradient along
 the row acts equally on both branches. From south to north a slice holds the driver PMOS row in a vdd
 well, four output PMOS rows in the well of its branch's rail and two output NMOS rows. Each device
@@ -348,7 +373,10 @@ type has its own guard ring, and every well and the substrate are tied inside th
 branch's rail runs on met3 over its PMOS rows, under the met5 output plate, and on met4 over the
 NMOS rows, above vss on met3, to the spines on the north edge, so that the output stage's current
 loop runs in stacked planes from the devices to the vddpa array. The outputs rise through via
-stacks to met5 plates and run south on met5 stripes to their spines.
+stacks to met5 plates and run south on met5 stripes to their spines. The final drivers' vdd band on
+met4 lies over a vss plate on met3 in every column, joined in every slice to the NMOS rows' vss by
+met3 wires in the side channels, with met4 bars and met5 bridges where the wires cross, so that the
+drivers' gate current returns under its supply.
 
 ![babrix_decap](decap.png)
 
@@ -370,26 +398,33 @@ blocks, and C_ra and C_B are schematic MIM arrays.
 | DRC, the kit's KLayout deck and Magic's full rules | zero errors | zero errors |
 | LVS, netgen against the schematic, parallel devices merged | match, 48 devices and 8 ports | match, 2 devices and 2 ports |
 | extraction in the sign-off | C-only (signoff/babrix_core.toml) and RC (signoff/babrix_core_rc.toml) | RC (signoff/babrix_decap.toml) |
-| wiring capacitance | 3.8 pF over all nets | 8.7 pF between supply and vss |
+| wiring capacitance | 4.2 pF over all nets | 8.7 pF between supply and vss |
 
 Density and antenna rules are not run on either block.
 
 The output switches see their straps only on the RC extraction. The core bench reads the largest
-switch at 1.38, 1.74 and 1.12 ohm at tt, ss_hot and ff_cold on the C-only extraction and at 2.09, 2.46
-and 1.84 ohm on the RC extraction. scripts/strap_resistance.py draws 1 A evenly from the terminals of
-a switch's fingers on one net of the RC extraction, returns it at the port's label, and takes the
-mean voltage of the terminals as the switch's series resistance (`make extract`, commit 13dd96d):
+switch at 1.38, 1.74 and 1.12 ohm at tt, ss_hot and ff_cold on the C-only extraction and at 2.09,
+2.46 and 1.84 ohm on the RC extraction. scripts/strap_resistance.py draws 1 A evenly from the
+terminals of a switch's fingers on one net of the RC extraction, returns it at the port's label, and
+takes the mean voltage of the terminals as the switch's series resistance (`make extract`, commit
+9c5ad82):
 
 | switch | straps in all (ohm) | access through diffusion and contacts (ohm) | metal (ohm) |
 |---|---|---|---|
-| branch A pull-up | 0.67 | 0.53 | 0.14 |
+| branch A pull-up | 0.67 | 0.52 | 0.14 |
 | branch B pull-up | 0.72 | 0.53 | 0.20 |
-| branch A pull-down | 0.77 | 0.62 | 0.15 |
-| branch B pull-down | 0.83 | 0.62 | 0.21 |
+| branch A pull-down | 0.80 | 0.62 | 0.18 |
+| branch B pull-down | 0.86 | 0.62 | 0.24 |
 
-Branch B's metal is 0.055 to 0.06 ohm above branch A's, for its output's via4 steps and the met4
-bridge under out_a's spine, and its supply's step to met5. The straps and the wiring on out_a and
-out_b miss their architecture budgets (Out-of-reach rows and open items).
+Branch B's metal is 0.05 to 0.06 ohm above branch A's, for its output's via4 steps and the met4
+bridge under out_a's spine, and its supply's step to met5. The pull-downs' vss side reads about
+0.03 ohm more than before the drivers' return was drawn. Joining more metal to vss can only lower a
+pull-down's resistance, so the rise is taken to come from how Magic's network splits the vss net,
+not from the straps; it was not traced further. The straps
+and the wiring on out_a and out_b miss their architecture budgets (Out-of-reach rows and open items).
+The same script lumps the straps, the gate nets and the input nets into the lumped netlist of the
+characteristics, whose A to B skew agrees with Magic's RC netlist of the whole core within 0.03 to
+0.58 ps at Magic's values (tt, ss_hot and ss_cold).
 
 On Magic's RC netlist of the core at tt, with the straps spread along the fingers, the whole
 amplifier gives 17.30 dBm and 65.2 % at 90 degrees (0.41 dB and 3.6 points under the C-only

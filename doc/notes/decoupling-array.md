@@ -77,13 +77,13 @@ ends has W R_sq / (12 L) = 40 ohm, so the extracted figure overstates the gates'
 ## In the package
 
 The top cell carries one array between vddpa and vss and one between vdd and vss, each behind the
-estimated inductance of its loop to the core (1.0 pH and 64 pH, Supply loop inductance). With 1 nH and
-0.1 ohm in each supply and ground bond wire and no other decoupling, every package row of the sign-off
-holds at every corner: output power at 90 degrees at least 15.94 dBm, the null at tt 46.9 dB, and the
-output devices' drain-source voltage at most 2.079 V against 2.08 V at ff_cold. The package still
-needs a short vss path, which carries the load's return current that no decoupling bypasses: two vss
-bond wires bring the excursion through the package under 0.1 V at ss_hot (Supply pins through a
-package).
+estimated inductance of its loop to the core (1.0 pH and 12.9 pH, Supply loop inductance). With 1 nH
+and 0.1 ohm in each supply and ground bond wire and no other decoupling, every package row of the
+sign-off holds at every corner: output power at 90 degrees at least 15.93 dBm, the null at tt
+46.8 dB, and the output devices' drain-source voltage at most 2.065 V against 2.08 V at ff_cold
+(signoff run of commit 9c5ad82). The vss wire carries the load's return current, which no decoupling
+bypasses; how a shorter one moves the excursion and the device voltages is in Supply pins through a
+package.
 
 ## Gate oxide
 

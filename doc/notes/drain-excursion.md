@@ -39,9 +39,14 @@ the first design from `signoff sim signoff/babrix.toml peak phic` on the design 
 2026-12-21.
 
 On the merged netlist with each switch's strap resistance lumped in series, the output strap carries
-the load current while the drain swings, and the excursion read at the output ports rises by up to
-24 mV, to 0.105 V at peak and ff_cold (RC extraction of the core). An earlier nmos turn-on there cut
-it by 1 mV only (Lumped straps: earlier nmos turn-on).
+the load current while the drain swings, and the excursion read at the output ports rose by up to
+24 mV, to 0.105 V at peak and ff_cold (layout of commit 13dd96d). An earlier nmos turn-on there cut
+it by 1 mV only (Lumped straps: earlier nmos turn-on). Read at the output devices' own drain and
+supply nodes, behind the straps, as the benches now read any netlist that names them, the lumped
+netlist with its drive and input nets gives 0.057 V at peak (ss_hot) and 0.089 V at phi_c (ss_cold),
+under both rows, while the C-only netlist, whose devices sit on the ports, gives 0.083 and 0.119 V
+(`make lumped` and the sign-off run of commit 9c5ad82; RC extraction of the core). The row stays
+judged on the C-only netlist that the sign-off simulates.
 
 A package model on the supply pins changes the picture: the bond wire in vss carries the load's
 return current, which no decoupling bypasses, and it adds to the swing (Supply pins through a package).

@@ -16,7 +16,9 @@ slices stand in one row, ABBAABBA, so that a linear gradient along the row acts 
 branches and one across it reaches every slice alike. A dummy column at each end holds a short
 device in every row with all four terminals on its supply. Each device type has its own guard ring
 (n-tap in the vddpa and vdd wells, p-tap around the nmos), and every well and the substrate are tied
-inside the block. The block measures 188.2 um by 91.0 um (17,130 um2).
+inside the block. The block measures 188.8 um by 91.0 um (17,184 um2) since the drivers' return was
+drawn in every column (commit 5e43b68, note Supply loop inductance), and measured 188.2 um by 91.0 um
+(17,130 um2) before.
 
 The first drawn core (commit 25bb493) placed the slices in two mirrored rows, ABBA over BAAB, with the
 pmos rows at the outer edges. A single row puts every slice's pmos rows next to the same edge, so
@@ -71,6 +73,13 @@ reads 0 on the redrawn core).
 The first core's breakdown takes the array between its side spines as the slices and leaves out the
 stack level, so its in-array figure holds the fingers' met1 and buses too.
 
+With the drivers' return drawn (commit 5e43b68), the same breakdown gives 0.666 and 0.722 ohm for
+the pull-ups, unchanged, and 0.797 and 0.857 ohm for branch A's and branch B's pull-down, whose
+in-array part rose to 0.177 and 0.238 ohm, all of it on the vss side (0.076 and 0.091 ohm, from 0.048
+and 0.062). Joining more metal to vss can only lower that side's resistance, so the rise is taken to
+come from how Magic's network splits the vss net, not from the straps; it was not traced further
+(`make extract`, commit 9c5ad82).
+
 The access through each finger's diffusion and contacts is the same in both drawings, 0.26 to 0.27 ohm
 on each side of the pull-up and 0.29 to 0.32 ohm on each side of the pull-down, because the kit's
 extraction gives a licon on p+ diffusion 585 ohm and one on n+ 185 ohm, and a 0.28 um strip between
@@ -81,8 +90,9 @@ branch A's, for its output's two via4 steps and the met4 bridge under out_a's sp
 step to met5. The figures are `make extract` of commit 13dd96d, 2026-12-22, and for the first core
 the same script on its RC extraction of commit 25bb493.
 
-The wiring measures 797 fF on out_a and 822 fF on out_b (`make extract`, commit 13dd96d), against 780
-and 767 fF in the first core and the architecture's 0.3 pF budget. Of out_a's wiring, 475 fF lies
+The wiring measured 797 fF on out_a and 822 fF on out_b (`make extract`, commit 13dd96d), against 780
+and 767 fF in the first core and the architecture's 0.3 pF budget, and measures 806 and 832 fF with
+the drivers' return (`make extract`, commit 9c5ad82). Of out_a's wiring, 475 fF lies
 between out_a and vddpa_a, mostly the strip-to-strip coupling inside the pmos fingers and the output
 plate over the rail, 134 fF to vss, 67 fF to out_b, 56 fF to pg_a and 31 fF to vdd.
 
@@ -100,7 +110,10 @@ recorded in doc/attempts.
 
 Branch A's lag load (140 and 345 um of gate) and C_B's units (22.64 um square), set on the first core's
 C-only extraction, still give the deepest null at tt and meet the three null floors on the redrawn
-core's C-only extraction (47.6 dB at tt, 23.34, 22.69 and 23.50 dB at ss_hot, ss_cold and ff_cold).
+core's C-only extraction (47.6 dB at tt, 23.34, 22.69 and 23.50 dB at ss_hot, ss_cold and ff_cold;
+47.3, 23.33, 22.68 and 23.50 dB with the drivers' return, signoff run of commit 9c5ad82). On the
+lumped netlist, closer to the drawing, the same lag leaves the null at 27.50 dB at tt and under the
+three floors (note RC extraction of the core).
 
 ## Core switch resistance on the RC extraction
 

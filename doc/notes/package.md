@@ -16,7 +16,7 @@ The package benches take the whole amplifier of the standard benches and change 
 |---|---|---|
 | bond wire on each of vdd, vddpa and vss | 1 nH with 0.1 ohm in series | about 1 mm of 25 um gold wire, whose resistance is 0.05 ohm at DC and about 0.1 ohm with skin effect at 900 MHz |
 | decoupling | the IP's own arrays only, each from its RC extraction with parallel devices merged and its series resistance lumped | nothing on the die side of the wires but the IP |
-| loop between the core and each array | an inductor of the estimated loop inductance, 1.02 pH for vddpa and 63.9 pH for vdd (build/loop/loop.spice) | Magic extracts no inductance (Supply loop inductance) |
+| loop between the core and each array | an inductor of the estimated loop inductance, 1.03 pH for vddpa and 12.9 pH for vdd (build/loop/loop.spice) | Magic extracts no inductance (Supply loop inductance) |
 | supplies | ideal sources on the board | supply power is measured here |
 | 50 ohm load and input sources | returned to board ground | their current crosses the vss wire |
 
@@ -33,26 +33,29 @@ rings at 65 to 360 MHz for 3 nF down to 100 pF and decays with a time constant o
 
 ## Results
 
-Every figure comes from the sign-off of commit 55adc9b (`signoff run signoff/babrix.toml`,
+Every C-only figure comes from the sign-off of commit 9c5ad82 (`signoff run signoff/babrix.toml`,
 2026-12-22), with the drawn core from its C-only extraction with parallel fingers merged and the
-arrays from their merged RC extraction. The ideal rows are the peak and null benches of the same run.
+arrays from their merged RC extraction, and every lumped figure from `make lumped` on the same tree,
+whose device voltages are read at the output devices' own nodes (note RC extraction of the core).
+The ideal rows are the peak and null benches of the same runs.
 
 | corner | supplies | pout_dbm | de_pct | ptot_mw | excursion_v | vds_max_v | vgs_max_v |
 |---|---|---|---|---|---|---|---|
 | row | | at least 15 | | | | at most 2.08 | at most 2.08 |
-| tt | ideal | 17.71 | 68.8 | 134.4 | 0.065 | 1.865 | 1.847 |
-| tt | package | 17.53 | 68.9 | 129.9 | 0.055 | 1.861 | 1.824 |
-| ss_hot | ideal | 16.06 | 65.7 | 100.3 | 0.083 | 1.703 | 1.665 |
-| ss_hot | package | 15.94 | 64.0 | 99.8 | 0.107 | 1.727 | 1.645 |
-| ss_cold | ideal | 16.85 | 71.3 | 104.5 | 0.021 | 1.641 | 1.669 |
-| ss_cold | package | 16.75 | 68.7 | 105.1 | 0.104 | 1.714 | 1.650 |
-| ff_cold | ideal | 18.16 | 67.3 | 156.6 | 0.081 | 2.061 | 2.026 |
-| ff_cold | package | 17.96 | 67.4 | 150.9 | 0.092 | 2.079 | 2.007 |
+| tt | ideal | 17.71 / 17.27 | 68.7 / 64.6 | 134.7 / 130.9 | 0.066 / 0.036 | 1.866 / 1.839 | 1.846 / 1.821 |
+| tt | package | 17.53 / 17.21 | 68.8 / 64.9 | 130.5 / 128.9 | 0.052 / 0.025 | 1.858 / 1.829 | 1.838 / 1.812 |
+| ss_hot | ideal | 16.05 / 15.70 | 65.7 / 62.5 | 100.6 / 98.0 | 0.083 / 0.057 | 1.703 / 1.676 | 1.664 / 1.637 |
+| ss_hot | package | 15.93 / 15.53 | 64.0 / 60.6 | 100.1 / 97.3 | 0.099 / 0.078 | 1.718 / 1.693 | 1.656 / 1.627 |
+| ss_cold | ideal | 16.85 / 16.08 | 71.2 / 65.7 | 104.7 / 97.7 | 0.021 / 0.023 | 1.641 / 1.651 | 1.668 / 1.641 |
+| ss_cold | package | 16.73 / 15.78 | 68.7 / 61.5 | 105.1 / 97.3 | 0.077 / 0.077 | 1.688 / 1.687 | 1.655 / 1.630 |
+| ff_cold | ideal | 18.16 / 17.90 | 67.3 / 63.8 | 156.9 / 156.2 | 0.080 / 0.056 | 2.060 / 2.047 | 2.026 / 2.019 |
+| ff_cold | package | 17.96 / 17.73 | 67.3 / 64.0 | 151.9 / 151.4 | 0.072 / 0.046 | 2.065 / 2.046 | 2.016 / 2.011 |
 
-The null at tt is 46.9 dB through the package against 47.6 dB with ideal supplies (package_null,
-25 dB). Every package row is met. The drain-source voltage at ff_cold holds its 2.08 V row by 1.5 mV,
-and the excursion through the package exceeds 0.1 V at ss_hot and ss_cold, where no row holds it,
-because the vss wire carries the load's return current, which no decoupling bypasses.
+Each cell gives the C-only figure and after the slash the lumped one. The null at tt is 46.8 dB
+through the package against 47.3 dB with ideal supplies (package_null, 25 dB), and 27.7 against
+27.5 dB on the lumped netlist. Every package row is met on both netlists. The drain-source voltage at
+ff_cold holds its 2.08 V row by 15.5 mV, against 1.5 mV before the drivers' return was drawn, and the
+excursion through the package stays under 0.1 V at every corner, 0.099 V at ss_hot at most.
 
 Without decoupling on the die the first drawn core's typical null fell to 16.1 dB and its device
 voltages reached 2.51 V, and 300 pF on each supply pair within a 20 pH loop brought every row at tt
@@ -61,27 +64,30 @@ arrays now carry that decoupling on the die.
 
 ## The vdd loop
 
-The vdd loop is estimated at 63.9 pH, because the driver row's vdd band has no vss under it (Supply
-loop inductance). No budget holds it. With 5 pH in its place, package_peak at ff_cold gives 2.064 V
-drain-source (from 2.079 V) and 0.072 V of excursion (from 0.092 V), and at ss_hot 0.097 V of
-excursion (from 0.107 V), so the vdd loop takes most of the margin of package_vds. These two runs
-changed only build/loop/loop.spice, on the layout of commit 13dd96d, 2026-12-22 (`signoff sim
-signoff/babrix.toml package_peak --corner ff_cold,ss_hot --samples 0`).
+The vdd loop was estimated at 63.9 pH before the drivers' return was drawn, because the driver row's
+vdd band had no vss under it, and package_vds then held its row by 1.5 mV (2.0785 V at ff_cold). With
+a vss plate joined to the nmos rows in every slice the estimate is 12.9 pH (Supply loop inductance),
+and package_peak at ff_cold gives 2.0645 V drain-source and 0.072 V of excursion, against 2.0785 V and
+0.092 V before.
 
 ## What the package needs
 
 With 1 nH and 0.1 ohm in each supply and ground bond wire and no decoupling off the die, every package
-row holds at every corner. A shorter vss path keeps more margin on the drain excursion and the device
-voltages, because the vss wire carries the load's return current:
+row holds at every corner. The vss wire carries the load's return current, and a shorter one lowers
+the excursion at ss_hot, but at ff_cold it raises the drain-source voltage:
 
 | vss wire | ss_hot: excursion_v | ss_hot: vds_max_v | ff_cold: excursion_v | ff_cold: vds_max_v | ff_cold: pout_dbm |
 |---|---|---|---|---|---|
-| 1 nH | 0.107 | 1.727 | 0.092 | 2.079 | 17.96 |
-| 0.5 nH | 0.101 | 1.722 | 0.074 | 2.070 | 18.01 |
-| 0.25 nH | 0.095 | 1.719 | 0.069 | 2.063 | 18.05 |
+| 1 nH | 0.099 | 1.718 | 0.072 | 2.065 | 17.96 |
+| 0.5 nH | 0.093 | 1.715 | 0.093 | 2.079 | 18.01 |
+| 0.25 nH | 0.089 | 1.712 | 0.077 | 2.071 | 18.05 |
 
-Two or four vss bond wires in parallel bring the excursion through the package under 0.1 V at ss_hot
-and give package_vds 10 to 17 mV of margin at ff_cold. The runs were `make package` (package_peak at
-ss_hot and ff_cold with `--at bond_l_vss=1n,0.5n,0.25n`) on commit 95811ba, 2026-12-22. Not run:
-mutual inductance between the wires, pin capacitance, the null and phi_c through the package at the
-other corners, and mismatch samples through the package.
+With 0.5 nH in the vss wire package_vds keeps 1.3 mV of its row at ff_cold, and the excursion there
+rises with it, so the edge's ringing on the die's supplies depends on the wire; the cause was not
+traced further. Before the drivers' return was drawn, shorter vss wires lowered both figures (2.079,
+2.070 and 2.063 V at ff_cold, `make package` on commit 95811ba). Every row holds with each of these
+wires, and a package with another vss path should be simulated with its own wires. The runs were
+`make package` (package_peak at ss_hot and ff_cold with `--at bond_l_vss=1n,0.5n,0.25n`) on commit
+9c5ad82, 2026-12-22. Not run: mutual inductance between the wires, pin capacitance, the null and
+phi_c through the package at the other corners, mismatch samples through the package, and the package
+benches with other vss wires on the lumped netlist.
