@@ -18,7 +18,7 @@ set numdgt=10
 set ngbehavior=hsa
 set num_threads=1
 setcs sourcepath = ( $sourcepath '{root}' )
-set core_probes = ( {probes} )
+{probes}
 """
 
 # ngspice's own complaints that void a run, as they would in signoff
@@ -81,8 +81,7 @@ def run(deck, folder, header, netlist, with_top=False, params=None, timeout=TIME
     """Runs one deck in its own folder and returns its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    nodes = " ".join(probes.vector(node) for node in core_probes(netlist))
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT, probes=nodes))
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT, probes=probes.setting(core_probes(netlist))))
     (folder / "run.sp").write_text(compose(deck, header, netlist, with_top, params))
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
