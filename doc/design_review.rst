@@ -284,7 +284,7 @@ project that covers it, and every finding left unmet stands on the pending list 
        above the lumped ones.
      - minor
      - The datasheet gives the lumped figure beside each whole-amplifier figure on the C-only netlist
-       and names the lower as the guaranteed one.
+       and names the worse of the two as the figure to design with.
      - datasheet, Electrical characteristics
    * - 32
      - The null and the efficiency at phi_c trade through the lag.
@@ -306,8 +306,8 @@ project that covers it, and every finding left unmet stands on the pending list 
      - ``make lumped`` (the null in 20 mismatch samples); pending row lumped_null_mismatch
    * - 34
      - Centring the lag on a netlist like the RC one costs more than phi_c can give.
-     - The ss_cold floor on the lumped netlist needs a lag load near 1.5, about 5 points of drain
-       efficiency at phi_c at ss_hot.
+     - The ss_cold floor on the lumped netlist is met at a lag load of 1.6, which takes drain
+       efficiency at phi_c at ss_hot from 37.7 to 31.2 %; no lag meets the ss_hot floor there.
      - serious
      - The lag was set for the binding rows on the lumped netlist (a lag load of 1.2 meets
        null_mismatch there); on the C-only netlist, still signed off, that lag costs drain
@@ -320,8 +320,9 @@ project that covers it, and every finding left unmet stands on the pending list 
        even DC draw weights the gates unlike their delay.
      - serious
      - Each drive net is solved two-ended from the final drivers' drains to the output gates of their
-       own slices and lumped as the gates' mean Elmore delay, R/3 on a uniform line; the far end's
-       R/2 gave -6.81 ps of skew at tt against 1.10 ps on the RC netlist, the mean 1.13 ps.
+       own slices and lumped as the gates' mean Elmore delay, R/3 on a uniform line; on the layout of
+       commit 13dd96d the slowest gate's delay gave -6.81 ps of skew at tt against 1.10 ps on the RC
+       netlist, the mean 1.13 ps.
      - test_straps (a line driven at one end and at both, parallel fingers, wiring, the far end of a
        distributed line at R C / 2, weighting by capacitance); skew against the RC runs
    * - 36

@@ -29,16 +29,16 @@ would move margin from output power to back-off efficiency.
 Each branch has an AC-coupled receiver (an inverter self-biased by a poly feedback resistor), a
 four-stage tapered driver, a buffer, a final driver split into a PMOS-gate and an NMOS-gate inverter
 skewed for a short dead time, and a CMOS output inverter (2.4 mm PMOS, 0.88 mm NMOS). The final
-drivers and output inverters of both branches form babrix_core, which is drawn as one
-common-centroid row of unit slices. Each branch's output PMOS sits on its own rail (vddpa_a,
-vddpa_b), which the top cell joins to vddpa, the output stage's own supply. Branch A's buffer input
-carries a gate load that makes branch A's output lag branch B's at phi = 0 by 14.9 ps at tt on the
-C-only netlist and by 1.0 ps on the lumped netlist, whose straps, gate nets and input nets, larger
-on branch B, slow branch B's edges more than branch A's. The lag cancels the real part of the output at phi = 0, which
-comes from the path losses and from the dead time (the load current moves branch A's edges early and
-branch B's late). The IP carries its own decoupling, a drawn
-array of MOS capacitance under MIM (babrix_decap) on each of vddpa and vdd, abutting the core. Every
-inductor is the lumped Q = 14 model of models/inductor_q14.spice, outside the drawn blocks.
+drivers and output inverters of both branches form babrix_core, which is drawn as one common-
+centroid row of unit slices. Each branch's output PMOS sits on its own rail (vddpa_a, vddpa_b),
+which the top cell joins to vddpa, the output stage's own supply. Branch A's buffer input carries a
+gate load that makes branch A's output lag branch B's at phi = 0 by 14.9 ps at tt on the C-only
+netlist and by 1.0 ps on the lumped netlist, whose straps, gate nets and input nets, larger on
+branch B, slow branch B's edges more than branch A's. The lag cancels the real part of the output at
+phi = 0, which comes from the path losses and from the dead time (the load current moves branch A's
+edges early and branch B's late). The IP carries its own decoupling, a drawn array of MOS
+capacitance under MIM (babrix_decap) on each of vddpa and vdd, abutting the core. Every inductor is
+the lumped Q = 14 model of models/inductor_q14.spice, outside the drawn blocks.
 
 The [Babrix datasheet](doc/datasheet.md) is the reference manual of the IP: pins, operating conditions,
 decoupling, characteristics at each corner, harmonics, noise, linearity with predistortion, and how
@@ -70,16 +70,17 @@ The drawn blocks' ports are pins along the whole spine or edge that the level ab
 The figures below were made by `signoff run` on each configuration in signoff/ on the tree of commit
 9c5ad82, 2026-12-22: signoff/babrix.toml ended SIGNOFF OPEN, signoff/babrix_core.toml SIGNOFF PASS,
 signoff/babrix_core_rc.toml SIGNOFF OPEN and signoff/babrix_decap.toml SIGNOFF PASS (`.ci/run` in a
-fresh clone of that commit). The sign-off simulates the drawn core from its C-only extraction with
-parallel fingers merged and the decoupling arrays from their RC extraction with parallel devices
-merged and the series resistance lumped ("extracted" below), and the receivers, tapers, lag stages and
-network as schematics. Each whole-amplifier cell gives the C-only figure, which is signed off, and
-after the slash the same bench on the lumped netlist, the merged netlist with the straps, gate nets,
-drivers' straps and input nets of the core's RC extraction lumped and scaled to the corner (`make
-lumped` on the same tree). The lumped netlist is the closer to the drawing, and the worse of the two
-is the figure to rely on. The model figures come from the model bench at each corner. The corners
-are tt (1.80 V, 25 C), ss_hot (1.62 V, 85 C, low R and C), ss_cold (1.62 V, -40 C, high R and C) and
-ff_cold (1.98 V, -40 C, low R and C). A figure outside its limit is marked "missed".
+fresh clone of that commit; `.ci/run` on commit fc8d9b3 repeated every figure exactly). The sign-off
+simulates the drawn core from its C-only extraction with parallel fingers merged and the decoupling
+arrays from their RC extraction with parallel devices merged and the series resistance lumped
+("extracted" below), and the receivers, tapers, lag stages and network as schematics. Each
+whole-amplifier cell gives the C-only figure, which is signed off, and after the slash the same
+bench on the lumped netlist, the merged netlist with the straps, gate nets, drivers' straps and
+input nets of the core's RC extraction lumped and scaled to the corner (`make lumped` on the same
+tree). The lumped netlist is the closer to the drawing, and the worse of the two is the figure to
+rely on. The model figures come from the model bench at each corner. The corners are tt (1.80 V, 25
+C), ss_hot (1.62 V, 85 C, low R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V,
+-40 C, low R and C). A figure outside its limit is marked "missed".
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | from | status |
 |---|---|---|---|---|---|---|---|
