@@ -28,6 +28,12 @@ test: setup
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
 
+# the supply switching logic as an Icarus image for the benches' d_cosim
+# The wrapper goes first, so its timescale covers babrix_amo too.
+build/amo/babrix_amo.vvp: rtl/babrix_amo_cosim.sv rtl/babrix_amo.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s babrix_amo_cosim -o $@ rtl/babrix_amo_cosim.sv rtl/babrix_amo.sv
+
 # the drawn blocks
 layout:
 	python3 layout/babrix_core.py build/gds/babrix_core.gds
