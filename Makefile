@@ -25,7 +25,7 @@ test: setup
 	python3 -m pytest -q
 
 # one bench at one corner, while designing
-sim:
+sim: build/amo/babrix_amo.vvp
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
 
 # the supply switching logic as an Icarus image for the benches' d_cosim
@@ -66,7 +66,7 @@ extract: layout
 # the whole sign-off, every configuration in signoff/, side by side; each log is printed whole once
 # every run has ended, in the configurations' order
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: setup extract
+signoff: setup extract build/amo/babrix_amo.vvp
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

@@ -27,13 +27,15 @@ OUT = "v(out)"
 IN_A, IN_B = "v(in_a)", "v(in_b)"
 SOURCE_A, SOURCE_B = "i(vina)", "i(vinb)"
 VDDPA, VDDPA_SOURCE = "v(vddpa)", "i(vpa)"
+VDDPA_LO, VDDPA_LO_SOURCE = "v(vddpa_lo)", "i(vlo)"
 VDD, VDD_SOURCE = "v(vdd)", "i(vsup)"
 CORE_A, CORE_B = "v(xdut.out_a)", "v(xdut.out_b)"
+RAIL_A, RAIL_B = "v(xdut.rail_a)", "v(xdut.rail_b)"
 GATES_N = ("v(xdut.xcore.ng_a)", "v(xdut.xcore.ng_b)")
 GATES_P = ("v(xdut.xcore.pg_a)", "v(xdut.xcore.pg_b)")
 
 # the package benches save the rails behind the bond wires, where the devices sit
-DIE_VDDPA, DIE_VSS = "v(die_vddpa)", "v(die_vss)"
+DIE_VSS = "v(die_vss)"
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -120,8 +122,8 @@ def bench_phis(bench, phi_c):
     return phis[bench]
 
 
-def waveform_file(phi):
-    return f"phi_{phi:07.3f}.txt"
+def waveform_file(phi, prefix=""):
+    return f"{prefix}phi_{phi:07.3f}.txt"
 
 
 # checks of one run
@@ -151,6 +153,10 @@ def check_operating_point(folder):
     op = folder / "op.txt"
     if not op.is_file() or op.stat().st_size == 0:
         raise RunError(f"{op} is missing or empty, so the operating point did not converge")
+    check_no_fallback(folder)
+
+
+def check_no_fallback(folder):
     log = folder / "run.log"
     try:
         text = log.read_text(errors="replace")
@@ -166,12 +172,12 @@ def last_two_windows(waveforms, f0, stop):
     return early, late
 
 
-def measure_window(folder, phi, plan, settled_load=True):
+def measure_window(folder, phi, plan, settled_load=True, prefix=""):
     """The last measure_cycles whole cycles; unless the load's settling is waived, its fundamental
     must agree within SETTLING_DB over the last two windows."""
     f0 = plan["f0"]
     stop = (plan["settle_cycles"] + plan["measure_cycles"]) / f0
-    path = folder / waveform_file(phi)
+    path = folder / waveform_file(phi, prefix)
     if not path.is_file():
         raise RunError(f"{path} is missing, so phi {phi:g} deg was not run")
     waveforms = spectrum.load(path)
@@ -197,12 +203,17 @@ def load_power(window):
     return spectrum.fundamental(window, OUT, LOAD_OHM).power
 
 
+def output_supply_power(window):
+    """Power into the output stage from vddpa and vddpa_lo, whichever rail each branch is on."""
+    return spectrum.supply_power(window, VDDPA, VDDPA_SOURCE) + spectrum.supply_power(window, VDDPA_LO, VDDPA_LO_SOURCE)
+
+
 def output_efficiency(window):
-    return spectrum.drain_efficiency(load_power(window), spectrum.supply_power(window, VDDPA, VDDPA_SOURCE))
+    return spectrum.drain_efficiency(load_power(window), output_supply_power(window))
 
 
 def total_supply_power(window):
-    return spectrum.supply_power(window, VDD, VDD_SOURCE) + spectrum.supply_power(window, VDDPA, VDDPA_SOURCE)
+    return spectrum.supply_power(window, VDD, VDD_SOURCE) + output_supply_power(window)
 
 
 def input_power(window, pin, source):
@@ -214,11 +225,11 @@ def power_added_efficiency(output, drive, supply):
     return (output - drive) / supply
 
 
-def output_rails(window):
-    """The output stage's vddpa and vss: the die's own where the bench saved them, else the bench's supply and ground."""
-    if DIE_VDDPA in window.waveforms.columns:
-        return window.samples(DIE_VDDPA), window.samples(DIE_VSS)
-    return window.samples(VDDPA), 0.0
+def output_ground(window):
+    """The output stage's vss: the die's own where the bench saved it, else the bench's ground."""
+    if DIE_VSS in window.waveforms.columns:
+        return window.samples(DIE_VSS)
+    return 0.0
 
 
 def output_devices(window, nodes=(), gates=True):
@@ -226,8 +237,8 @@ def output_devices(window, nodes=(), gates=True):
 
     Where the netlist names the devices' own nodes (nodes, from babrix.probes) they are read there, so
     that the straps between the devices and the ports don't hide their voltages. Otherwise the devices
-    sit on the ports: both of a branch's drains on its output, the pmos sources on vddpa and the nmos
-    sources on vss.
+    sit on the ports: both of a branch's drains on its output, the pmos sources on the branch's rail
+    and the nmos sources on vss.
     """
     if nodes:
         missing = [probes.vector(node) for node in nodes if probes.vector(node) not in window.waveforms.columns]
@@ -236,11 +247,11 @@ def output_devices(window, nodes=(), gates=True):
         terminal = lambda switch, name: window.samples(probes.vector(f"{switch}_{name}"))
         return [(switch.startswith("pull_up"), terminal(switch, "output"), terminal(switch, "supply"),
                  terminal(switch, "gate") if gates else None) for switch in probes.SWITCHES]
-    vddpa, vss = output_rails(window)
+    vss = output_ground(window)
     gate = lambda name: window.samples(name) if gates else None
     devices = []
-    for drain, gate_p, gate_n in ((CORE_A, GATES_P[0], GATES_N[0]), (CORE_B, GATES_P[1], GATES_N[1])):
-        devices.append((True, window.samples(drain), vddpa, gate(gate_p)))
+    for drain, rail, gate_p, gate_n in ((CORE_A, RAIL_A, GATES_P[0], GATES_N[0]), (CORE_B, RAIL_B, GATES_P[1], GATES_N[1])):
+        devices.append((True, window.samples(drain), window.samples(rail), gate(gate_p)))
         devices.append((False, window.samples(drain), vss, gate(gate_n)))
     return devices
 
@@ -377,6 +388,25 @@ def sweep_figures(windows, plan, nodes):
     }
 
 
+# level combinations of the supply switching mode, (level_a, level_b) with 1 for vddpa_lo
+LEVELS = {"lolo": (1, 1), "hilo": (0, 1), "lohi": (1, 0)}
+
+
+def levels_prefix(level_a, level_b):
+    return f"levels_{level_a}{level_b}_"
+
+
+def levels_figures(folder, plan):
+    """Output power and drain efficiency at phi = 90 degrees and phi_c for each level combination."""
+    values = {}
+    for name, (level_a, level_b) in LEVELS.items():
+        for label, phi in (("90", 90.0), ("phic", plan["phi_c"])):
+            window = measure_window(folder, phi, plan, prefix=levels_prefix(level_a, level_b))
+            values[f"pout_{label}_{name}_dbm"] = spectrum.dbm(load_power(window))
+            values[f"de_{label}_{name}_pct"] = percent(output_efficiency(window))
+    return values
+
+
 FIGURES = {
     "peak": peak_figures,
     "phic": phic_figures,
@@ -389,11 +419,16 @@ FIGURES = {
 
 
 def figures(bench, folder, plan, nodes=()):
-    phis = bench_phis(bench, plan["phi_c"])
     check_operating_point(folder)
+    if bench == "levels":
+        return finite(levels_figures(folder, plan))
+    phis = bench_phis(bench, plan["phi_c"])
     # the skew bench checks that the skew has settled, not the nulled load
     windows = {phi: measure_window(folder, phi, plan, settled_load=bench != "skew") for phi in phis}
-    values = FIGURES[bench](windows, plan, nodes)
+    return finite(FIGURES[bench](windows, plan, nodes))
+
+
+def finite(values):
     bad = [name for name, value in values.items() if not math.isfinite(value)]
     if bad:
         raise RunError(f"{', '.join(bad)} came out non-finite")
@@ -407,7 +442,7 @@ def print_figures(values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m babrix.post", description="Figures of a whole-amplifier run in $SIGNOFF_DIR.")
-    parser.add_argument("bench", help=f"one of {', '.join(FIGURES)}")
+    parser.add_argument("bench", help=f"one of {', '.join(FIGURES)}, levels")
     parser.add_argument("--core", type=Path, help="the core netlist that the run simulated, for the output devices' own nodes")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     folder = os.environ.get("SIGNOFF_DIR")
@@ -415,8 +450,8 @@ def main(argv=None):
         print("post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        if args.bench not in FIGURES:
-            raise RunError(f"no bench {args.bench!r} (one of {', '.join(FIGURES)})")
+        if args.bench not in [*FIGURES, "levels"]:
+            raise RunError(f"no bench {args.bench!r} (one of {', '.join(FIGURES)}, levels)")
         nodes = probes.read_nodes(args.core) if args.core else ()
         values = figures(args.bench, Path(folder), read_run_plan(folder), nodes)
     except (RunError, spectrum.SpectrumError, probes.ProbeError) as error:

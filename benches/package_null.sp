@@ -3,6 +3,7 @@ babrix null bench through the package, phi = 0 and 90 degrees
 .include plan.spice
 .include package_plan.spice
 .include package.spice
+.include package_selects.spice
 
 .control
 source benches/operating_point.ngs

@@ -6,8 +6,9 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=4
 .ends babrix_lag
 
 * gate capacitance on branch A's lag input, so the lag follows the same devices as the switches
-* sized on the extracted core, between the deepest null at tt and the best null at ss_hot
+* sized on the extracted core behind the rail switches, which take about 1 ps of the lag, to balance the
+* null floors at ss_hot and ss_cold
 .subckt babrix_lag_load a vdd vss
-xn vss a vss vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7
-xp vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=345 l=0.15 nf=69 ad=50.75 as=50.75 pd=370.3 ps=370.3
+xn vss a vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.68 ps=169.28
+xp vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=365 l=0.15 nf=73 ad=52.925 as=52.925 pd=391.77 ps=391.77
 .ends babrix_lag_load

@@ -193,19 +193,22 @@ def test_rail_excursion_finds_the_worst(tmp_path, monkeypatch, capsys, write_run
 def test_rail_excursion_inside_the_rails_is_zero(tmp_path):
     time = np.linspace(0, 1e-9, 101)
     drain = 0.9 + 0.8 * np.sin(2 * np.pi * 1e9 * time)
-    columns = {"v(vddpa)": np.full_like(time, 1.8), "v(xdut.out_a)": drain, "v(xdut.out_b)": drain}
+    columns = {"v(xdut.rail_a)": np.full_like(time, 1.8), "v(xdut.rail_b)": np.full_like(time, 1.8),
+               "v(xdut.out_a)": drain, "v(xdut.out_b)": drain}
     window = post.spectrum.Window(post.spectrum.Waveforms(tmp_path, time, columns), 1e9, 1, 0, len(time))
 
     assert post.rail_excursion(window) == 0.0
 
 
 def die_window(tmp_path, drain_a, drain_b):
-    """A package run: the die's rails bounce by 0.3 V against the board's, in phase."""
+    """A package run: the die's rails, and the branch rails behind their switches, bounce by 0.3 V against the board's, in phase."""
     time = np.linspace(0, 1e-9, 101)
     bounce = 0.3 * np.sin(2 * np.pi * 1e9 * time)
     columns = {
         "v(vddpa)": np.full_like(time, 1.8),
         "v(die_vddpa)": 1.8 + bounce,
+        "v(xdut.rail_a)": 1.8 + bounce,
+        "v(xdut.rail_b)": 1.8 + bounce,
         "v(die_vss)": bounce,
         "v(xdut.out_a)": drain_a(bounce),
         "v(xdut.out_b)": drain_b(bounce),
@@ -215,6 +218,16 @@ def die_window(tmp_path, drain_a, drain_b):
         "v(xdut.xcore.pg_b)": 1.8 + bounce,
     }
     return post.spectrum.Window(post.spectrum.Waveforms(tmp_path, time, columns), 1e9, 1, 0, len(time))
+
+
+def test_pull_ups_are_measured_from_their_own_branch_rails(tmp_path):
+    """Branch A's rail at vddpa_lo and B's at vddpa: each pull-up against its own rail, in both orders."""
+    time = np.linspace(0, 1e-9, 101)
+    for rail_a, rail_b in ((1.2, 1.8), (1.8, 1.2)):
+        columns = {"v(xdut.rail_a)": np.full_like(time, rail_a), "v(xdut.rail_b)": np.full_like(time, rail_b),
+                   "v(xdut.out_a)": np.full_like(time, rail_a + 0.05), "v(xdut.out_b)": np.full_like(time, -0.02)}
+        window = post.spectrum.Window(post.spectrum.Waveforms(tmp_path, time, columns), 1e9, 1, 0, len(time))
+        assert post.rail_excursion(window) == pytest.approx(0.05, abs=1e-12)
 
 
 def test_package_run_measures_from_the_die_rails(tmp_path):
@@ -570,3 +583,13 @@ def test_probe_command_fails_on_a_garbled_netlist_and_writes_nothing(tmp_path, c
     assert probes.main([str(netlist), str(tmp_path / "core.ngs")]) == 1
     assert not (tmp_path / "core.ngs").exists()
     assert "no .subckt babrix_core" in capsys.readouterr().err
+
+
+def test_output_supply_power_counts_vddpa_and_vddpa_lo(tmp_path):
+    """Branch rails on both supplies: both powers count, whichever is the larger."""
+    time = np.linspace(0, 1e-9, 101)
+    for high_amps, low_amps in ((0.03, 0.01), (0.01, 0.03)):
+        columns = {"v(vddpa)": np.full_like(time, 1.8), "i(vpa)": np.full_like(time, -high_amps),
+                   "v(vddpa_lo)": np.full_like(time, 1.2), "i(vlo)": np.full_like(time, -low_amps)}
+        window = post.spectrum.Window(post.spectrum.Waveforms(tmp_path, time, columns), 1e9, 1, 0, len(time))
+        assert post.output_supply_power(window) == pytest.approx(1.8 * high_amps + 1.2 * low_amps, rel=1e-12)
