@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: setup test sim layout extract signoff lumped crossings package rc picture plots
+.PHONY: setup test sim layout extract signoff lumped crossings package rc picture plots transitions
 
 # python environment, with the klayout module for the layout script
 setup: .venv/installed
@@ -104,3 +104,9 @@ crossings: extract
 package: extract
 	mkdir -p build/package
 	signoff sim signoff/babrix.toml package_peak -j $(JOBS) --samples 0 --corner ss_hot,ff_cold --at bond_l_vss=1n,0.5n,0.25n --out build/package/ground | tee build/package/ground.txt
+
+# the supply switching mode's transitions beyond the sign-off's rows, outside CI: one branch's rail
+# alone, both through the package, and each rail's capacitance
+transitions: extract build/amo/babrix_amo.vvp
+	mkdir -p build/transitions
+	signoff sim signoff/babrix.toml amo_step_one package_step rail --corner tt -j $(JOBS) --out build/transitions/sim | tee build/transitions/tt.txt

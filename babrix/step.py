@@ -258,8 +258,8 @@ def figures(waveforms, f0, measure_cycles, vddpa, vddpa_lo, switched=("a", "b"),
         other_times, other = sliding_phasor(waveforms, f0, OUTPUTS[branch])
         reference = spectrum.phasor(high, OUTPUTS[branch])
         moves = [largest_moves(other_times, other, *spans[direction], reference) for direction in spans]
-        values[f"other_move_db"] = max(amplitude for amplitude, _ in moves)
-        values[f"other_move_deg"] = max(phase for _, phase in moves)
+        values["other_move_db"] = max(amplitude for amplitude, _ in moves)
+        values["other_move_deg"] = max(phase for _, phase in moves)
     return values
 
 

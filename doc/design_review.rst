@@ -7,7 +7,7 @@ specification added one case, and a reading of the first transistor design (its 
 waveforms, and runs at crossings and input levels beyond the four corners) added findings 16 to
 18. A reading of the drawn core, the model and the datasheet, and of the plan for the straps, the
 decoupling and the supply switching mode, added findings 19 to 27, of which 25 to 27 belong to the
-supply switching mode, which is not built yet, so they are not in the table yet. A reading of the
+supply switching mode and are covered by its first transistor design at typical. A reading of the
 redrawn core, the decoupling arrays and the package rows, and one independent review of the plan
 that followed, added findings 28 to 37. The table keeps each finding with the test or run of this
 project that covers it, and every finding left unmet stands on the pending list (signoff/pending).
@@ -248,8 +248,40 @@ project that covers it, and every finding left unmet stands on the pending list 
      - The supply switching mode needs each branch's rail on its own.
      - minor
      - The core's ports are in_a in_b out_a out_b vdd vddpa_a vddpa_b vss, each rail labelled along
-       its own spine, and the top cell joins both to vddpa.
+       its own spine, and the top cell feeds each from its branch's rail switch.
      - LVS of signoff/babrix_core.toml; every whole-amplifier row
+   * - 25
+     - Charge returned by a switched rail moves the fixed supplies beyond the transition budgets.
+     - A 60 pF rail moves 36 pC a step; 300 pF arrays dip vddpa and bump vddpa_lo by 0.12 V, 0.6 to
+       0.8 dB on a branch that stays on that supply, ringing at about 205 MHz for tens of ns; 11 mm
+       switch gates take 22 pC from vdd, a 70 to 150 mV dip that moves the output phase.
+     - serious
+     - No decoupling on the rail, the arriving gate ramped over about 5 ns, the switch drivers on a
+       200 pF reservoir fed from vdd through a resistor. The rail still holds 29.5 to 38.7 pF at tt,
+       but the load drains it during the break before make and none returns into vddpa_lo. Through
+       the package the step of the supply currents itself moves the supplies by up to 6.2 % and
+       delays settling to 20.1 ns, against 2 % and 10 ns: open, on the pending list.
+     - amo_step and package_step print every supply's dip and bump, the returned charge and the
+       output's amplitude and phase step; rail prints the rail's capacitance; amo_step at every
+       corner once
+   * - 26
+     - Alignment in whole clocks leaves up to 12.5 ns of error against a 10 ns window.
+     - A late hi/lo step at 1.5 times one branch's amplitude gives a 22 % error vector for up to
+       12.5 ns.
+     - serious
+     - delay[2:0] aligns the selects in whole clocks and the baseband aligns the rest. The delay from
+       the launching clock edge to the rail's midpoint is printed: 1.6 ns to vddpa_lo and 3.5 ns back
+       at tt, 1.4 to 4.6 ns over the corners. The model's EVM with that spread comes with the model of
+       the mode, on the pending list.
+     - amo_step rail_delay_lo_ns and rail_delay_hi_ns at every corner
+   * - 27
+     - The shoot-through budget can't be met as first written.
+     - The switches' junctions (about 2.3 pF each) pass about 1.4 pC per 0.6 V step with no overlap
+       at all.
+     - minor
+     - Only the charge through both switches while both gates are beyond their thresholds is
+       budgeted: 0 pC at every corner, because a gate falls only after the other has passed 1.2 V.
+     - amo_step shoot_through_pc; project row amo_shoot_through at tt
    * - 28
      - The lag that makes the null is centred on the C-only netlist, not on the one closest to the
        drawing.

@@ -11,9 +11,9 @@ driven at +phi and branch B at -phi, so in_a leads. At phi = 90 degrees the bran
 and the output is at its peak, and at phi = 0 the two paths cancel at the output. Each branch sees
 R_OUT = 16 ohm at the peak, which sets X = omega_0 L_M = 40 ohm and the compensation angle
 phi_c = 26.6 degrees, where each branch sees a real load. R_OUT was chosen below 25 ohm for power:
-at 16 ohm the weakest corner for power (ss_hot) still delivers 16.05 dBm with the drawn core on its
-C-only netlist and 15.70 dBm on its lumped netlist, while the efficiency at phi_c keeps 1.3 points of
-margin at that corner (2.7 on the lumped netlist) and 4.0 points at ff_cold (3.1). A larger R_OUT
+at 16 ohm the weakest corner for power (ss_hot) still delivers 16.01 dBm with the drawn core on its
+C-only netlist and 15.66 dBm on its lumped netlist, while the efficiency at phi_c keeps 0.65 points of
+margin at that corner (2.2 on the lumped netlist) and 3.8 points at ff_cold (2.9). A larger R_OUT
 would move margin from output power to back-off efficiency.
 
 ```
@@ -21,19 +21,22 @@ would move margin from output power to back-off efficiency.
  (+phi)                  |           (babrix_core)                               +--> out --> 50 ohm
                      lag load                                                    |
  in_b --> rx --> taper -----> lag --> core B --> out_b --> L_rb ------ C_B ------+
- (-phi)
-                          vddpa --+-- vddpa_a, vddpa_b of the core      vdd --+-- drivers
-                                  +-- babrix_decap, 345 pF                    +-- babrix_decap, 345 pF
-```
+ (-phi)                                 ^  ^
+                                        |  |
+ vddpa ----+-- babrix_rail A (sel_a) ---+  |        vdd --+-- drivers
+ vddpa_lo -+-- babrix_rail B (sel_b) ------+              +-- babrix_decap, 345 pF
+           +-- babrix_decap on each, 345 pF
 
+ clk, rst_n, amo_en, level_a, level_b, delay[2:0] --> babrix_amo --> sel_a, sel_b
+```
 Each branch has an AC-coupled receiver (an inverter self-biased by a poly feedback resistor), a
 four-stage tapered driver, a buffer, a final driver split into a PMOS-gate and an NMOS-gate inverter
 skewed for a short dead time, and a CMOS output inverter (2.4 mm PMOS, 0.88 mm NMOS). The final
 drivers and output inverters of both branches form babrix_core, which is drawn as one common-
 centroid row of unit slices. Each branch's output PMOS sits on its own rail (vddpa_a, vddpa_b),
-which the top cell joins to vddpa, the output stage's own supply. Branch A's buffer input carries a
-gate load that makes branch A's output lag branch B's at phi = 0 by 14.9 ps at tt on the C-only
-netlist and by 1.0 ps on the lumped netlist, whose straps, gate nets and input nets, larger on
+which a rail switch (babrix_rail) joins to vddpa, the output stage's own supply, or to vddpa_lo. Branch A's buffer input carries a
+gate load that makes branch A's output lag branch B's at phi = 0 by 16.0 ps at tt on the C-only
+netlist and by 1.9 ps on the lumped netlist, whose straps, gate nets and input nets, larger on
 branch B, slow branch B's edges more than branch A's. The lag cancels the real part of the output at
 phi = 0, which comes from the path losses and from the dead time (the load current moves branch A's
 edges early and branch B's late). The IP carries its own decoupling, a drawn array of MOS
@@ -53,7 +56,20 @@ to drive in_a and in_b.
 | out | output | vddpa | antenna port, 50 ohm, DC path to ground through the load |
 | vdd | supply | | receivers, tapers, buffers and final drivers, 1.62 to 1.98 V, decoupled on the die |
 | vddpa | supply | | output inverters only, never above vdd, decoupled on the die; its power is the drain-efficiency denominator |
+| vddpa_lo | supply | | low rail of the supply switching mode, 2/3 of vddpa from a regulator that tracks it, decoupled on the die; its power counts with vddpa's |
+| sel_a, sel_b | input | vdd | rail of each branch, 0 for vddpa and 1 for vddpa_lo, from babrix_amo's flip-flops; both at 0 is plain outphasing |
 | vss | ground | | common |
+
+The logic babrix_amo (rtl/babrix_amo.sv) makes the selects from the baseband's 40 MHz sample clock:
+
+| port | direction | description |
+|---|---|---|
+| clk | input | the baseband's sample clock, 40 MHz |
+| rst_n | input | asserted low at once, released through two flip-flops |
+| amo_en | input | 1 enables the mode; at 0, and in reset, both selects hold 0 |
+| level_a, level_b | input | each branch's rail for the sample, 1 for vddpa_lo |
+| delay[2:0] | input | alignment of the selects with the phase path, in whole clocks |
+| sel_a, sel_b | output | straight from flip-flops, a level sampled before clock edge n appearing after edge n + 1 + delay |
 
 The drawn blocks' ports are pins along the whole spine or edge that the level above joins.
 
@@ -68,15 +84,15 @@ The drawn blocks' ports are pins along the whole spine or edge that the level ab
 ## Results
 
 The figures below were made by `signoff run` on each configuration in signoff/ on the tree of commit
-9c5ad82, 2026-12-22: signoff/babrix.toml ended SIGNOFF OPEN, signoff/babrix_core.toml SIGNOFF PASS,
-signoff/babrix_core_rc.toml SIGNOFF OPEN and signoff/babrix_decap.toml SIGNOFF PASS (`.ci/run` in a
-fresh clone of that commit; `.ci/run` on commit fc8d9b3 repeated every figure exactly). The sign-off
+4313a04, 2026-12-22, with both rail switches in place and both selects at 0: signoff/babrix.toml
+ended SIGNOFF OPEN, signoff/babrix_core.toml SIGNOFF PASS, signoff/babrix_core_rc.toml SIGNOFF OPEN
+and signoff/babrix_decap.toml SIGNOFF PASS (`.ci/run` in a fresh clone of that commit). The sign-off
 simulates the drawn core from its C-only extraction with parallel fingers merged and the decoupling
 arrays from their RC extraction with parallel devices merged and the series resistance lumped
 ("extracted" below), and the receivers, tapers, lag stages and network as schematics. Each
 whole-amplifier cell gives the C-only figure, which is signed off, and after the slash the same
 bench on the lumped netlist, the merged netlist with the straps, gate nets, drivers' straps and
-input nets of the core's RC extraction lumped and scaled to the corner (`make lumped` on the same
+input nets of the core's RC extraction lumped and scaled to the corner (the runs of `make lumped` on the same
 tree). The lumped netlist is the closer to the drawing, and the worse of the two is the figure to
 rely on. The model figures come from the model bench at each corner. The corners are tt (1.80 V, 25
 C), ss_hot (1.62 V, 85 C, low R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V,
@@ -84,38 +100,38 @@ C), ss_hot (1.62 V, 85 C, low R and C), ss_cold (1.62 V, -40 C, high R and C) an
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | from | status |
 |---|---|---|---|---|---|---|---|
-| output power at 90 deg (dBm) | at least 15 | 17.71 / 17.27 | 16.05 / 15.70 | 16.85 / 16.08 | 18.16 / 17.90 | extracted | met |
-| drain efficiency at 90 deg (%) | at least 45 | 68.7 / 64.6 | 65.7 / 62.5 | 71.2 / 65.7 | 67.3 / 63.8 | extracted | met |
-| drain efficiency at phi_c (%) | at least 35 | 40.8 / 41.3 | 36.3 / 37.7 | 42.5 / 43.8 | 39.0 / 38.1 | extracted | met |
-| null, 90 deg over 0 deg (dB) | at least 25 | 47.3 / 27.50 | 23.33 / 22.10 | 22.68 / 19.70 | 23.50 / 22.68 | extracted | missed at 3 corners, out of reach |
-| null in 20 mismatch samples at tt (dB) | at least 25 | 30.5 to 51.6 / 24.09 to 36.74 | | | | extracted | met; missed on the lumped netlist |
-| law error, 60 to 90 deg (dB) | at most 1 | 0.17 / 0.04 | | | | extracted | met |
-| total supply power at peak (mW) | at most 250 at tt | 134.7 / 130.9 | 100.6 / 98.0 | 104.7 / 97.7 | 156.9 / 156.2 | extracted | met |
+| output power at 90 deg (dBm) | at least 15 | 17.67 / 17.24 | 16.01 / 15.66 | 16.79 / 16.03 | 18.13 / 17.88 | extracted | met |
+| drain efficiency at 90 deg (%) | at least 45 | 68.5 / 64.4 | 65.4 / 62.3 | 70.9 / 65.5 | 67.1 / 63.7 | extracted | met |
+| drain efficiency at phi_c (%) | at least 35 | 40.4 / 40.9 | 35.6 / 37.2 | 41.8 / 43.2 | 38.8 / 37.9 | extracted | met |
+| null, 90 deg over 0 deg (dB) | at least 25 | 44.0 / 28.07 | 23.27 / 22.30 | 22.70 / 19.85 | 23.52 / 22.77 | extracted | missed at 3 corners, out of reach |
+| null in 20 mismatch samples at tt (dB) | at least 25 | 29.4 to 49.9 / 24.56 to 39.07 | | | | extracted | met; missed on the lumped netlist |
+| law error, 60 to 90 deg (dB) | at most 1 | 0.19 / 0.03 | | | | extracted | met |
+| total supply power at peak (mW) | at most 250 at tt | 134.3 / 130.5 | 100.2 / 97.7 | 104.1 / 97.2 | 156.7 / 155.9 | extracted | met |
 | efficiency maximum from phi_c (deg) | at most 10 | 20 / 20 | | | | extracted | missed, out of reach |
-| power at 45 deg over 90 deg (dB) | -4 to -2 | -3.32 / -3.02 | -3.55 / -3.27 | -3.71 / -3.39 | -3.07 / -2.88 | extracted | met |
+| power at 45 deg over 90 deg (dB) | -4 to -2 | -3.35 / -3.05 | -3.60 / -3.32 | -3.75 / -3.43 | -3.09 / -2.90 | extracted | met |
 | receiver phase margin (deg) | at least 60 | 93.3 | 91.1 | 92.9 | 95.6 | schematic | met |
 | receiver bias start-up (ns) | at most 200 | 12.3 | 12.4 | 45.8 | 11.3 | schematic | met |
-| PAE at peak (%), stretch | at least 35 | 43.8 / 40.8 | 40.1 / 37.8 | 46.2 / 41.5 | 41.7 / 39.5 | extracted | met |
-| model against transistors at phi_c (dB) | at most 0.5 | 0.07 / 0.12 | 0.12 / 0.17 | 0.21 / 0.29 | 0.02 / 0.02 | model | met |
-| model EVM after predistortion (%), stretch | at most 3 | 0.001 / 0.10 | 0.11 / 0.42 | 0.33 / 0.75 | 0.31 / 0.39 | model | met |
-| null at tt, project row (dB) | at least 25 | 47.3 / 27.50 | | | | extracted | met |
-| null floors, project rows (dB) | 23.2, 22.6, 23.0 | | 23.33 / 22.10 | 22.68 / 19.70 | 23.50 / 22.68 | extracted | met; missed on the lumped netlist |
-| drain excursion at 90 deg, project row (V) | at most 0.1 | 0.066 / 0.036 | 0.083 / 0.057 | 0.021 / 0.023 | 0.080 / 0.056 | extracted | met |
-| drain excursion at phi_c, project row (V) | at most 0.1 | 0.056 / 0.032 | 0.062 / 0.044 | 0.119 / 0.089 | 0.055 / 0.034 | extracted | missed at ss_cold; met on the lumped netlist |
-| output power at 90 deg through the package, project row (dBm) | at least 15 | 17.53 / 17.21 | 15.93 / 15.53 | 16.73 / 15.78 | 17.96 / 17.73 | extracted | met |
-| null at tt through the package, project row (dB) | at least 25 | 46.8 / 27.7 | | | | extracted | met |
-| largest drain-source voltage through the package, project row (V) | at most 2.08 | 1.858 / 1.829 | 1.718 / 1.693 | 1.688 / 1.687 | 2.065 / 2.046 | extracted | met |
-| largest gate-source voltage through the package, project row (V) | at most 2.08 | 1.838 / 1.812 | 1.656 / 1.627 | 1.655 / 1.630 | 2.016 / 2.011 | extracted | met |
+| PAE at peak (%), stretch | at least 35 | 43.5 / 40.6 | 39.8 / 37.7 | 45.9 / 41.3 | 41.5 / 39.3 | extracted | met |
+| model against transistors at phi_c (dB) | at most 0.5 | 0.07 / 0.12 | 0.12 / 0.16 | 0.20 / 0.28 | 0.02 / 0.03 | model | met |
+| model EVM after predistortion (%), stretch | at most 3 | 0.001 / 0.08 | 0.11 / 0.40 | 0.33 / 0.67 | 0.32 / 0.35 | model | met |
+| null at tt, project row (dB) | at least 25 | 44.0 / 28.07 | | | | extracted | met |
+| null floors, project rows (dB) | 23.2, 22.6, 23.0 | | 23.27 / 22.30 | 22.70 / 19.85 | 23.52 / 22.77 | extracted | met; missed on the lumped netlist |
+| drain excursion at 90 deg, project row (V) | at most 0.1 | 0.064 / 0.034 | 0.080 / 0.054 | 0.019 / 0.022 | 0.079 / 0.054 | extracted | met |
+| drain excursion at phi_c, project row (V) | at most 0.1 | 0.055 / 0.031 | 0.063 / 0.045 | 0.122 / 0.092 | 0.056 / 0.033 | extracted | missed at ss_cold; met on the lumped netlist |
+| output power at 90 deg through the package, project row (dBm) | at least 15 | 17.53 / 17.18 | 15.91 / 15.52 | 16.70 / 15.80 | 17.98 / 17.75 | extracted | met |
+| null at tt through the package, project row (dB) | at least 25 | 43.1 / 28.2 | | | | extracted | met |
+| largest drain-source voltage through the package, project row (V) | at most 2.08 | 1.865 / 1.833 | 1.717 / 1.688 | 1.653 / 1.659 | 2.076 / 2.052 | extracted | met |
+| largest gate-source voltage through the package, project row (V) | at most 2.08 | 1.840 / 1.813 | 1.657 / 1.627 | 1.657 / 1.620 | 2.012 / 2.011 | extracted | met |
 | largest output switch resistance, core alone, C-only (ohm) | at most 1.8 | 1.38 | 1.74 | | 1.12 | extracted | met |
 | the same on the RC extraction (ohm) | at most 1.8 | 2.09 | 2.46 | | 1.84 | extracted, RC | missed |
 | decoupling array's series resistance at 900 MHz (ohm) | at most 0.3 | 0.137 | 0.143 | 0.131 | | extracted, RC | met |
 | decoupling array's capacitance (pF) | | 344.7 | 333.9 | 352.9 | | extracted, RC | printed |
-| A to B skew at the core outputs, phi = 0 (ps) | | 14.9 / 1.0 | 16.9 / 3.4 | 10.7 / -7.9 | 13.2 / 4.9 | extracted | printed |
-| largest drain-source voltage, ideal supplies (V) | | 1.866 / 1.839 | 1.703 / 1.676 | 1.641 / 1.651 | 2.060 / 2.047 | extracted | printed |
+| A to B skew at the core outputs, phi = 0 (ps) | | 16.0 / 1.9 | 18.3 / 4.6 | 11.9 / -6.9 | 14.0 / 5.6 | extracted | printed |
+| largest drain-source voltage, ideal supplies (V) | | 1.871 / 1.842 | 1.706 / 1.678 | 1.641 / 1.651 | 2.071 / 2.054 | extracted | printed |
 
 The core-alone rows run at tt, ss_hot and ff_cold, the corners of the core's configurations, and the
-array's at tt, ss_hot and ss_cold. At ff_cold the output devices see up to 2.06 V with ideal supplies
-and 2.065 V through the package, above the 1.95 V to which the kit documents their models. The null
+array's at tt, ss_hot and ss_cold. At ff_cold the output devices see up to 2.071 V with ideal
+supplies and 2.076 V through the package, above the 1.95 V to which the kit documents their models. The null
 at the capacitance corners is bounded near 24 dB by MIM detuning of C_B and C_ra against fixed
 inductors, and the efficiency maximum lies on the edge of the sweep because drain switching loss and
 branch B's harmonics do not depend on phi. Both rows are recorded as out of reach with three attempts
@@ -124,17 +140,63 @@ netlist only by giving up efficiency at phi_c (four attempts). The switch resist
 extraction carries 0.53 to 0.62 ohm of access through the fingers' diffusion and licon contacts, and
 meeting it takes switches so wide that drain efficiency at phi_c falls under its row (three attempts).
 
-On the lumped netlist the C-only design's lag leaves 1.0 ps of skew at tt and -7.9 ps at ss_cold,
-so it misses the three null floors and the null in mismatch (two of 20 samples under 25 dB), while
-the excursion rows hold there. A longer lag for branch A meets the null in mismatch at a lag load
-of 1.2 and the ss_cold floor at 1.6, but no lag meets the ss_hot floor, and each tenth of lag load
-costs about 1.1 points of drain efficiency at phi_c at ss_hot: the lag of 1.2 already takes the
-C-only netlist to 33.9 % there, under its row (three attempts). The C-only netlist stays the
-signed-off one. At Magic's resistances the lumped netlist's A to B skew agrees with Magic's RC netlist of the
-core within 0.03 ps at tt, 0.58 ps at ss_hot and 0.30 ps at ss_cold; scaled to the corner, as the
-whole-amplifier runs take it, it differs by 0.15, 2.19 and 0.83 ps, since the RC netlist keeps
+On the lumped netlist the C-only design's lag leaves 1.9 ps of skew at tt and -6.9 ps at ss_cold,
+so it misses the three null floors, and one of 20 mismatch samples falls under 25 dB (24.56 dB),
+while the excursion rows hold there. On the design
+before the rail switches (commit 9c5ad82) a longer lag for branch A met the null in mismatch at a lag
+load of 1.2 and the ss_cold floor at 1.6, but no lag met the ss_hot floor, and each tenth of lag
+load cost about 1.1 points of drain efficiency at phi_c at ss_hot: the lag of 1.2 already took the
+C-only netlist to 33.9 % there, under its row (three attempts). The rail switches leave less margin
+at phi_c still (35.6 %), so the C-only netlist stays the signed-off one. On that design, at Magic's
+resistances, the lumped netlist's A to B skew agreed with Magic's RC netlist of the core within
+0.03 ps at tt, 0.58 ps at ss_hot and 0.30 ps at ss_cold; scaled to the corner, as the
+whole-amplifier runs take it, it differed by 0.15, 2.19 and 0.83 ps, since the RC netlist keeps
 typical resistances at every corner (note RC extraction of the core). Every missed figure stands on the
 pending list (signoff/pending) with its reason.
+
+## Supply switching mode
+
+Babrix can also run as an asymmetric multilevel outphasing amplifier (Godoy et al., "A 2.5-GHz
+Asymmetric Multilevel Outphasing Power Amplifier in 65-nm CMOS", sections II and III). Each branch's
+rail switch puts its output pmos on vddpa or on vddpa_lo, clock by clock, so that a symbol of low
+amplitude is built at a smaller outphasing angle on the lower rail, and the switching loss falls with
+the square of the rail. A switch is two pmos devices (S_hi 20 mm from vddpa, S_lo 14 mm from
+vddpa_lo) with drivers that open the departing switch before the arriving one closes and ramp the
+arriving gate over about 5 ns, from their own reservoir fed from vdd. A third decoupling array holds
+vddpa_lo. The logic acts in the sign-off's step benches through ngspice's d_cosim bridge to Icarus,
+with real edges out of its bridges. With both selects at 0 the amplifier is the plain outphasing one,
+and every row above is taken so.
+
+The figures below are at tt from the sign-off run of commit 4313a04, with the rail switches as
+schematics and the core from its C-only extraction, the mode's first transistor design, and those
+that the sign-off does not run (through the package, one rail alone, the rails' capacitance) from
+`make transitions` on the same tree. The mode's
+other corners, its drawn switches, the logic's OpenROAD flow and its model come next; the pending
+list holds what is open.
+
+| figure | limit | tt | status |
+|---|---|---|---|
+| output at 90 deg after both rails move to vddpa_lo, relative to before (dB) | -5 to -3 | -4.06 | met |
+| the same at ss_hot, ss_cold and ff_cold (dB) | -5 to -3 | -4.22, -12.22, -3.83 | missed at ss_cold |
+| drain efficiency at 90 deg, both rails low, on vddpa and vddpa_lo power (%), project row | at least 60 | 65.2 | met |
+| drain efficiency at phi_c, both low, A high and B low, A low and B high (%) | | 42.1, 50.1, 35.1 | printed |
+| output power over the first clock after the move to vddpa_lo and back (dBm), project rows | at least 12, 16 | 13.49, 16.94 | met |
+| drain efficiency over the same clocks (%), project rows | at least 55 | 71.1, 59.2 | met |
+| settling within 0.1 dB after the selects move, to vddpa_lo and back (ns), project rows | at most 10 | 5.6, 5.5 | met |
+| charge through both switches while both conduct (pC), project row | at most 1 | 0 | met |
+| clock edge to the rail's midpoint, to vddpa_lo and back (ns) | | 1.6, 3.5 | printed |
+| output phase step at the move to vddpa_lo (deg) | | -4.1 | printed |
+| supply moves through the package, vddpa, vddpa_lo, vdd (%) | at most 2 | 6.2, 5.3, 4.0 | missed, pending |
+| settling through the package (ns) | at most 10 | 20.1, 12.8 | missed, pending |
+| the other branch's move when one rail switches (dB) | at most 0.2 | 0.35 | missed, pending |
+| rail capacitance with S_hi on, with S_lo on (pF) | about 15 | 38.7, 29.5 | missed, pending |
+
+The logic's self-checking bench in Icarus (amo_logic) drives seeded random levels at every delay,
+toggles amo_en and asserts reset between clock edges, against an independent cycle model: 0
+mismatches and 0 unknown outputs in 4,966 checks, and its planted fault (the selects taken one stage
+early in the delay line) is caught. The note Supply switching mode gives the design and its
+failures: the lag re-centred behind the switches, S_hi widened for the drain voltage through the
+package at ff_cold, and the low rail too low for the output pmos at ss_cold.
 
 ## Drawn blocks
 
@@ -183,11 +245,12 @@ array, Supply loop inductance and Supply pins through a package give the details
 | the A to B skew at phi = 0 on the RC, lumped or C-only netlist of the core | `signoff sim extra/rc.toml skew -D core=NETLIST` | RC extraction of the core |
 | peak, null and phic on Magic's RC netlist of the core | `make rc` | RC extraction of the core |
 | the package benches with a shorter vss bond wire | `make package` | Supply pins through a package |
+| one branch's rail switched alone, both through the package, and the rails' capacitance | `make transitions` | Supply switching mode |
 
 ## Use
 
-On a fresh machine with ngspice 45, Magic, Netgen, KLayout, the SKY130 kit under PDK_ROOT and the
-`signoff` command, two commands do everything. The first makes the Python environment, draws and
+On a fresh machine with ngspice 45 (with its Icarus bridge, ivlng), Icarus Verilog, Magic, Netgen,
+KLayout, the SKY130 kit under PDK_ROOT and the `signoff` command, two commands do everything. The first makes the Python environment, draws and
 extracts the core and the decoupling array, and runs the whole sign-off on every configuration in
 signoff/. The second runs the tests.
 
@@ -204,12 +267,13 @@ from its runs (doc/plots, committed).
 
 | folder | contents |
 |---|---|
-| cells/ | one block a file: babrix_rx, babrix_taper, babrix_lag (with branch A's lag load), babrix_core (as the unit slices that are drawn), babrix_net, babrix_decap (as the drawn array), and the top babrix |
+| cells/ | one block a file: babrix_rx, babrix_taper, babrix_lag (with branch A's lag load), babrix_core (as the unit slices that are drawn), babrix_net, babrix_decap (as the drawn array), babrix_rail, and the top babrix |
+| rtl/ | the logic of the supply switching mode, babrix_amo, and its top level for ngspice's d_cosim |
 | layout/ | the klayout.db scripts that draw babrix_core and babrix_decap |
-| benches/ | ngspice testbenches: the whole-amplifier benches share inputs.spice and their control scripts and take their supplies from amplifier.spice (ideal) or package.spice; core.sp and decap.sp are the drawn blocks' own benches |
-| babrix/ | the spectrum measurement, the benches' post script, the merged extraction, the output devices' own nodes in a netlist of the core, the strap and drive-net resistance of an RC extraction, and the model: the network and switch model, the 16-QAM signal with predistortion, the noise estimate and the model's command bench |
+| benches/ | ngspice testbenches: the whole-amplifier benches share inputs.spice and their control scripts and take their supplies from amplifier.spice (ideal) or package.spice; the step benches include amo_logic.spice, which runs the logic through d_cosim; core.sp and decap.sp are the drawn blocks' own benches |
+| babrix/ | the spectrum measurement, the benches' post scripts (the rail step's in babrix/step.py), the logic bench's runner, the merged extraction, the output devices' own nodes in a netlist of the core, the strap and drive-net resistance of an RC extraction, and the model: the network and switch model, the 16-QAM signal with predistortion, the noise estimate and the model's command bench |
 | signoff/ | the sign-off configurations (the whole amplifier, the drawn core C-only and with its RC extraction, and the decoupling array), the locked limits and the pending list |
 | extra/ | configurations run outside CI: the crossings and the runs on the RC netlist |
-| tests/ | pytest cases, test inputs in tests/cases and the planted faults in tests/faults |
+| tests/ | pytest cases, test inputs in tests/cases, the logic's self-checking bench and reference model in tests/amo, and the planted faults in tests/faults |
 | doc/ | the datasheet and its plots, the design review, one note per design failure, missed limit, study or model, one record per attempt at a missed limit, and the layout pictures |
 | scripts/ | junction areas for fingered devices, the strap resistance and its lumped netlist, the loop inductance estimate, the layout pictures, and the datasheet's plots |

@@ -16,9 +16,12 @@ amplitude goes as sin(phi) and drain efficiency stays high down to the compensat
  in_b --> rx --> taper -----> lag --> core B --> out_b --> L_rb ------ C_B ------+
  (-phi)
 
- vddpa --+--> vddpa_a (core A output pmos)      vdd --+--> rx, taper, lag, final drivers
-         +--> vddpa_b (core B output pmos)            +--> babrix_decap --> vss
-         +--> babrix_decap --> vss
+ vddpa ----+--> babrix_rail A (sel_a) --> vddpa_a (core A output pmos)
+ vddpa_lo -+--> babrix_rail B (sel_b) --> vddpa_b (core B output pmos)
+           +--> babrix_decap on each --> vss
+
+ vdd --+--> rx, taper, lag, final drivers, rail switch drivers
+       +--> babrix_decap --> vss
 ```
 
 | block | function |
@@ -26,8 +29,9 @@ amplitude goes as sin(phi) and drain efficiency stays high down to the compensat
 | rx (babrix_rx) | AC-coupled receiver: 0.5 pF MIM coupling, inverter self-biased at its threshold by a 41 kohm poly resistor |
 | taper (babrix_taper) | four inverters at a fan-out near 4 |
 | lag (babrix_lag) | buffer into the core, with a gate load on branch A's input that delays branch A so that the output cancels at phi = 0 |
-| babrix_core | both branches' split final drivers and CMOS output inverters (2.4 mm PMOS and 0.88 mm NMOS a branch), drawn as one row of eight unit slices, ABBAABBA, with each branch's output PMOS on its own rail (vddpa_a, vddpa_b), which the top cell joins to vddpa |
-| babrix_decap | on-die decoupling of MOS capacitance (nfet_01v8) under MIM capacitors, 345 pF and 0.14 ohm at tt, one array between vddpa and vss abutting the core's north edge and one between vdd and vss abutting its west edge |
+| babrix_core | both branches' split final drivers and CMOS output inverters (2.4 mm PMOS and 0.88 mm NMOS a branch), drawn as one row of eight unit slices, ABBAABBA, with each branch's output PMOS on its own rail (vddpa_a, vddpa_b), which its rail switch joins to vddpa or vddpa_lo |
+| babrix_rail | one branch's rail switch: a 20 mm PMOS from vddpa and a 14 mm PMOS from vddpa_lo, with break-before-make drivers that ramp the arriving gate over about 5 ns, on a 200 pF reservoir fed from vdd (schematic, not drawn yet) |
+| babrix_decap | on-die decoupling of MOS capacitance (nfet_01v8) under MIM capacitors, 345 pF and 0.14 ohm at tt, one array between vddpa and vss abutting the core's north edge and one between vdd and vss abutting its west edge, and a third between vddpa_lo and vss (not placed yet) |
 | babrix_net | path A is a series resonator (0.5 nH, 62 pF) and L_M (7.07 nH), path B is 0.5 nH and C_B (4.13 pF), and every inductor is a lumped model with Q = 14, outside the drawn blocks |
 
 The branches see 16 ohm at the peak (R_OUT), which sets X = omega_0 L_M = 40 ohm and phi_c =
@@ -42,7 +46,9 @@ losses of the network on top.
 | in_b | input | vdd | branch B phase (-phi), otherwise as in_a |
 | out | output | vddpa | antenna port into 50 ohm, which needs a DC path to vss through the load or the matching network |
 | vdd | supply | | receivers, tapers, lag buffers and final drivers, and one decoupling array |
-| vddpa | supply | | output inverters of both branches, and one decoupling array |
+| vddpa | supply | | output inverters of both branches through their rail switches, and one decoupling array |
+| vddpa_lo | supply | | low rail of the supply switching mode, 2/3 of vddpa, and one decoupling array; it carries only leakage while both selects are 0 |
+| sel_a, sel_b | input | vdd | each branch's rail, 0 for vddpa and 1 for vddpa_lo, from babrix_amo's flip-flops; tie both to vss for plain outphasing |
 | vss | ground | | common ground of both supplies and both arrays |
 
 The level above joins each supply and output port of a drawn block along the whole spine or edge
@@ -80,18 +86,19 @@ Operation beyond these limits was not simulated, and the device models are not d
 ### Device voltages
 
 During the dead time of the split driver the load current moves the output drains beyond the rails
-(drain excursion). With ideal supplies the output devices see up to 2.060 V drain-source and 2.026 V
-gate-source at ff_cold (1.98 V, -40 C) on the C-only netlist, and 2.047 V and 2.019 V on the lumped
+(drain excursion). With ideal supplies the output devices see up to 2.071 V drain-source and 2.026 V
+gate-source at ff_cold (1.98 V, -40 C) on the C-only netlist, and 2.054 V and 2.018 V on the lumped
 netlist, read at the devices' own nodes. Through the package (1 nH and 0.1 ohm in each supply and
-ground bond wire, with the IP's decoupling arrays) they see up to 2.065 V drain-source and 2.016 V
-gate-source at ff_cold (2.046 V and 2.011 V lumped), against the project rows' 2.08 V, which is the
+ground bond wire, with the IP's decoupling arrays) they see up to 2.076 V drain-source and 2.012 V
+gate-source at ff_cold (2.052 V and 2.011 V lumped), against the project rows' 2.08 V, which is the
 highest supply of 1.98 V plus the 0.1 V bound on the excursion. All are above the kit's documented
 1.95 V.
 
-With ideal supplies the excursion stays at or below 0.083 V at peak at the four sign-off corners, and
-at phi_c it reaches 0.119 V at ss_cold on the C-only netlist against the project's 0.1 V bound, and
-0.089 V on the lumped netlist, whose devices sit behind their straps. Through the package the
-excursion at peak reaches 0.099 V at ss_hot and 0.077 V at ss_cold (0.078 and 0.077 V lumped). The
+With ideal supplies the excursion stays at or below 0.080 V at peak at the four sign-off corners, and
+at phi_c it reaches 0.122 V at ss_cold on the C-only netlist against the project's 0.1 V bound, and
+0.092 V on the lumped netlist, whose devices sit behind their straps. Through the package the
+excursion at peak reaches 0.090 V at ss_hot and 0.041 V at ss_cold (0.066 and 0.029 V lumped). The
+pull-up's excursion is taken above its own branch rail, behind the rail switch. The
 vss bond wire carries the load's return current, which no decoupling on the die bypasses. No row
 bounds the excursion through the package, while the package rows bound the device voltages.
 
@@ -105,6 +112,7 @@ have not been assessed.
 |---|---|---|---|---|
 | vdd | 1.62 | 1.80 | 1.98 | V |
 | vddpa | 1.62 | vdd | vdd | V |
+| vddpa_lo, supply switching mode | | 2/3 of vddpa | | V |
 | temperature | -40 | 25 | 85 | C |
 | carrier frequency | | 900 | | MHz |
 | available input power at in_a and in_b, from 50 ohm | | 0 | | dBm |
@@ -124,14 +132,15 @@ at the devices' end of each slice.
 The package benches of the sign-off put 1 nH and 0.1 ohm in each supply and ground bond wire (vdd,
 vddpa and vss) with nothing else between the wires and the IP. The arrays sit behind their estimated
 loop inductance with the series resistance of their extraction, and out, in_a and in_b have no bond
-wire. With this package the output power at 90 degrees stays at or above 15.93 dBm at every corner
-(15.53 dBm on the lumped netlist), the null at tt is 46.8 dB (27.7 dB), and the device voltages are
+wire. With this package the output power at 90 degrees stays at or above 15.91 dBm at every corner
+(15.52 dBm on the lumped netlist), the null at tt is 43.1 dB (28.2 dB), and the device voltages are
 those of Device voltages. The sign-off run
 simulates no other package, and it runs the null through the package at tt only. The vss wire carries
-the load's return current. With 0.5 nH in the vss wire (two bond wires) the excursion at ss_hot falls
-from 0.099 to 0.093 V, but the drain-source voltage at ff_cold rises from 2.065 to 2.079 V, and with
-0.25 nH the figures are 0.089 V and 2.071 V (`make package` on commit 9c5ad82, 2026-12-22, C-only
-netlist). Every row holds with each of these wires; a package with another vss path should be
+the load's return current. On the design before the rail switches, with 0.5 nH in the vss wire (two
+bond wires) the excursion at ss_hot fell from 0.099 to 0.093 V, but the drain-source voltage at
+ff_cold rose from 2.065 to 2.079 V, and with 0.25 nH the figures were 0.089 V and 2.071 V (`make
+package` on commit 9c5ad82, 2026-12-22, C-only netlist); the study has not been repeated with the
+rail switches, which add about 11 mV to that voltage. Every row holds with each of these wires; a package with another vss path should be
 simulated with its own wires before the margin of the drain-source voltage is relied on.
 
 ## Electrical characteristics
@@ -148,7 +157,7 @@ array alone at tt, ss_hot and ss_cold, the corners of their own configurations.
 | ff_cold | fast | 1.98 V | -40 C | low |
 
 Every figure of this datasheet without another run named comes from the sign-off run of commit
-9c5ad82 on 2026-12-22, which is `signoff run` on signoff/babrix.toml, signoff/babrix_core.toml,
+4313a04 on 2026-12-22, with both rail switches in place and both selects at 0, which is `signoff run` on signoff/babrix.toml, signoff/babrix_core.toml,
 signoff/babrix_core_rc.toml and signoff/babrix_decap.toml in `.ci/run` on a fresh clone of that
 commit, and every lumped figure from `make lumped` on the same tree. The source column says what made
 each figure:
@@ -170,44 +179,44 @@ each figure:
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | unit | source |
 |---|---|---|---|---|---|---|
-| output power at phi = 90 deg | 17.71 / 17.27 | 16.05 / 15.70 | 16.85 / 16.08 | 18.16 / 17.90 | dBm | extracted / lumped |
-| output power at phi_c | 10.26 / 10.41 | 8.31 / 8.53 | 9.06 / 9.08 | 11.13 / 11.26 | dBm | extracted / lumped |
-| drain efficiency at 90 deg (fundamental over vddpa power) | 68.7 / 64.6 | 65.7 / 62.5 | 71.2 / 65.7 | 67.3 / 63.8 | % | extracted / lumped |
-| drain efficiency at phi_c | 40.8 / 41.3 | 36.3 / 37.7 | 42.5 / 43.8 | 39.0 / 38.1 | % | extracted / lumped |
-| total supply power at 90 deg | 134.7 / 130.9 | 100.6 / 98.0 | 104.7 / 97.7 | 156.9 / 156.2 | mW | extracted / lumped |
-| PAE at 90 deg, on total supply power | 43.8 / 40.8 | 40.1 / 37.8 | 46.2 / 41.5 | 41.7 / 39.5 | % | extracted / lumped |
-| output power at 45 deg against 90 deg | -3.32 / -3.02 | -3.55 / -3.27 | -3.71 / -3.39 | -3.07 / -2.88 | dB | extracted / lumped |
-| null, fundamental at 90 deg over 0 deg | 47.3 / 27.5 | 23.33 / 22.10 | 22.68 / 19.70 | 23.50 / 22.68 | dB | extracted / lumped |
-| branch A lag at the drains, phi = 0 | 14.9 / 1.0 | 16.9 / 3.4 | 10.7 / -7.9 | 13.2 / 4.9 | ps | extracted / lumped |
-| drain excursion at 90 deg | 0.066 / 0.036 | 0.083 / 0.057 | 0.021 / 0.023 | 0.080 / 0.056 | V | extracted / lumped |
-| drain excursion at phi_c | 0.056 / 0.032 | 0.062 / 0.044 | 0.119 / 0.089 | 0.055 / 0.034 | V | extracted / lumped |
-| largest drain-source voltage, output devices | 1.87 / 1.84 | 1.70 / 1.68 | 1.64 / 1.65 | 2.06 / 2.05 | V | extracted / lumped |
-| largest gate-source voltage, output devices | 1.85 / 1.82 | 1.66 / 1.64 | 1.67 / 1.64 | 2.03 / 2.02 | V | extracted / lumped |
-| output power at 90 deg, through the package | 17.53 / 17.21 | 15.93 / 15.53 | 16.73 / 15.78 | 17.96 / 17.73 | dBm | extracted / lumped |
-| drain efficiency at 90 deg, through the package | 68.8 / 64.9 | 64.0 / 60.6 | 68.7 / 61.5 | 67.3 / 64.0 | % | extracted / lumped |
-| null, through the package | 46.8 / 27.7 | | | | dB | extracted / lumped |
-| drain excursion at 90 deg, through the package | 0.052 / 0.025 | 0.099 / 0.078 | 0.077 / 0.077 | 0.072 / 0.046 | V | extracted / lumped |
-| largest drain-source voltage, output devices, through the package | 1.858 / 1.829 | 1.718 / 1.693 | 1.688 / 1.687 | 2.065 / 2.046 | V | extracted / lumped |
-| largest gate-source voltage, output devices, through the package | 1.838 / 1.812 | 1.656 / 1.627 | 1.655 / 1.630 | 2.016 / 2.011 | V | extracted / lumped |
+| output power at phi = 90 deg | 17.67 / 17.24 | 16.01 / 15.66 | 16.79 / 16.03 | 18.13 / 17.88 | dBm | extracted / lumped |
+| output power at phi_c | 10.15 / 10.33 | 8.18 / 8.43 | 8.93 / 8.98 | 11.06 / 11.19 | dBm | extracted / lumped |
+| drain efficiency at 90 deg (fundamental over vddpa and vddpa_lo power) | 68.5 / 64.4 | 65.4 / 62.3 | 70.9 / 65.5 | 67.1 / 63.7 | % | extracted / lumped |
+| drain efficiency at phi_c | 40.4 / 40.9 | 35.6 / 37.2 | 41.8 / 43.2 | 38.8 / 37.9 | % | extracted / lumped |
+| total supply power at 90 deg | 134.3 / 130.5 | 100.2 / 97.7 | 104.1 / 97.2 | 156.7 / 155.9 | mW | extracted / lumped |
+| PAE at 90 deg, on total supply power | 43.5 / 40.6 | 39.8 / 37.7 | 45.9 / 41.3 | 41.5 / 39.3 | % | extracted / lumped |
+| output power at 45 deg against 90 deg | -3.35 / -3.05 | -3.60 / -3.32 | -3.75 / -3.43 | -3.09 / -2.90 | dB | extracted / lumped |
+| null, fundamental at 90 deg over 0 deg | 44.0 / 28.1 | 23.27 / 22.30 | 22.70 / 19.85 | 23.52 / 22.77 | dB | extracted / lumped |
+| branch A lag at the drains, phi = 0 | 16.0 / 1.9 | 18.3 / 4.6 | 11.9 / -6.9 | 14.0 / 5.6 | ps | extracted / lumped |
+| drain excursion at 90 deg | 0.064 / 0.034 | 0.080 / 0.054 | 0.019 / 0.022 | 0.079 / 0.054 | V | extracted / lumped |
+| drain excursion at phi_c | 0.055 / 0.031 | 0.063 / 0.045 | 0.122 / 0.092 | 0.056 / 0.033 | V | extracted / lumped |
+| largest drain-source voltage, output devices | 1.87 / 1.84 | 1.71 / 1.68 | 1.64 / 1.65 | 2.07 / 2.05 | V | extracted / lumped |
+| largest gate-source voltage, output devices | 1.85 / 1.82 | 1.66 / 1.64 | 1.67 / 1.63 | 2.03 / 2.02 | V | extracted / lumped |
+| output power at 90 deg, through the package | 17.53 / 17.18 | 15.91 / 15.52 | 16.70 / 15.80 | 17.98 / 17.75 | dBm | extracted / lumped |
+| drain efficiency at 90 deg, through the package | 68.5 / 64.5 | 64.1 / 60.8 | 68.8 / 62.2 | 67.1 / 63.8 | % | extracted / lumped |
+| null, through the package | 43.1 / 28.2 | | | | dB | extracted / lumped |
+| drain excursion at 90 deg, through the package | 0.054 / 0.026 | 0.090 / 0.066 | 0.041 / 0.029 | 0.073 / 0.047 | V | extracted / lumped |
+| largest drain-source voltage, output devices, through the package | 1.865 / 1.833 | 1.717 / 1.688 | 1.653 / 1.659 | 2.076 / 2.052 | V | extracted / lumped |
+| largest gate-source voltage, output devices, through the package | 1.840 / 1.813 | 1.657 / 1.627 | 1.657 / 1.620 | 2.012 / 2.011 | V | extracted / lumped |
 | output switch resistance, largest, core alone | 1.38 | 1.74 | | 1.12 | ohm | extracted |
 | output switch resistance, largest, core alone with its straps | 2.09 | 2.46 | | 1.84 | ohm | extracted, RC |
 | decoupling array capacitance at 900 MHz | 345 | 334 | 353 | | pF | extracted, RC |
 | decoupling array series resistance at 900 MHz | 0.137 | 0.143 | 0.131 | | ohm | extracted, RC |
 | receiver loop phase margin | 93.3 | 91.1 | 92.9 | 95.6 | deg | schematic |
 | receiver bias start-up after the supply | 12.3 | 12.4 | 45.8 | 11.3 | ns | schematic |
-| output power at phi_c | 10.32 / 10.53 | 8.43 / 8.71 | 9.27 / 9.38 | 11.16 / 11.28 | dBm | model |
-| model against transistors at phi_c | 0.07 / 0.12 | 0.12 / 0.17 | 0.21 / 0.29 | 0.02 / 0.02 | dB | model |
-| AM-PM at phi_c against 90 deg | 0.77 / 0.96 | -7.33 / -6.27 | 9.18 / 9.15 | -7.44 / -6.99 | deg | model |
+| output power at phi_c | 10.22 / 10.45 | 8.29 / 8.59 | 9.13 / 9.26 | 11.09 / 11.22 | dBm | model |
+| model against transistors at phi_c | 0.07 / 0.12 | 0.12 / 0.16 | 0.20 / 0.28 | 0.02 / 0.03 | dB | model |
+| AM-PM at phi_c against 90 deg | 0.78 / 0.96 | -7.46 / -6.38 | 9.31 / 9.24 | -7.49 / -7.04 | deg | model |
 
 Through the package, drain efficiency is taken on the vddpa power at the board side of the bond
 wire, so the loss in the wires counts against the IP, and the device voltages and the excursion are
 taken against the die's vddpa and vss. On the RC extraction the largest switch of the core is branch
 B's pull-up at every corner, and on the C-only extraction the pull-ups of both branches are equal.
 
-At typical the output follows sin^2(phi) within 0.17 dB from 60 to 90 degrees (extracted; 0.04 dB
-lumped). In 20 mismatch samples at tt the null stays between 30.5 and 51.6 dB (extracted), and
-between 24.09 and 36.74 dB on the lumped netlist, where two samples fall under 25 dB: the lag that
-centres the null on the C-only netlist leaves 1.0 ps of skew at tt on the lumped one and -7.9 ps at
+At typical the output follows sin^2(phi) within 0.19 dB from 60 to 90 degrees (extracted; 0.03 dB
+lumped). In 20 mismatch samples at tt the null stays between 29.4 and 49.9 dB (extracted), and
+between 24.56 and 39.07 dB on the lumped netlist, where one sample falls under 25 dB: the lag that
+centres the null on the C-only netlist leaves 1.9 ps of skew at tt on the lumped one and -6.9 ps at
 ss_cold. The null at the
 capacitance corners is bounded near 24 dB by the MIMs' process spread against fixed inductors, which
 detunes path B (see Out-of-reach rows and open items).
@@ -227,14 +236,14 @@ Their absolute level hardly changes with phi, so the level in dBc rises as the c
 
 | harmonic | at 90 deg, tt (dBc) | at phi_c, tt (dBc) | highest level at the port, any corner (dBm) | where | rejection needed for -30 dBm |
 |---|---|---|---|---|---|
-| H2, 1.8 GHz | -28.2 / -24.5 | -21.2 / -17.6 | -4.1 / -1.5 | ss_cold, phi_c | 28.5 dB (30.2 dB through the package) |
-| H3, 2.7 GHz | -16.1 / -16.4 | -8.6 / -9.3 | +2.9 / +2.7 | ff_cold, 90 deg and phi_c | 32.9 dB |
-| H5, 4.5 GHz | -22.4 / -23.9 | -14.7 / -16.3 | -3.0 / -3.6 | ff_cold, phi_c | 27.0 dB |
+| H2, 1.8 GHz | -28.2 / -24.5 | -21.3 / -17.6 | -4.2 / -1.5 | ss_cold, phi_c | 28.5 dB (29.7 dB through the package) |
+| H3, 2.7 GHz | -16.0 / -16.3 | -8.5 / -9.2 | +2.9 / +2.7 | ff_cold, 90 deg and phi_c | 32.9 dB |
+| H5, 4.5 GHz | -22.3 / -23.8 | -14.6 / -16.2 | -3.0 / -3.6 | ff_cold, phi_c | 27.0 dB |
 
 The levels are from the peak and phic benches, at the four corners, on the C-only netlist and after
 the slash on the lumped netlist, and each is the output power plus its level in dBc. The rejection
 column takes the worse of the two. On the C-only netlist the package benches stay below these highest
-levels; on the lumped netlist the package bench at 90 degrees puts H2 at +0.2 dBm at ss_cold, 1.7 dB
+levels; on the lumped netlist the package bench at 90 degrees puts H2 at -0.3 dBm at ss_cold, 1.2 dB
 above its level with ideal supplies. The fourth
 and sixth and higher harmonics are not reported. A radio must place a filter between out and the
 antenna that rejects these harmonics by the difference between their level and its own spurious
@@ -253,7 +262,7 @@ not included.
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | unit | source |
 |---|---|---|---|---|---|---|
-| edge jitter at the core input, rms of both edges, 1 MHz to 100 GHz | 293 | 434 | 236 | 209 | fs | model, estimate |
+| edge jitter at the core input, rms of both edges, 1 MHz to 100 GHz | 293 | 434 | 237 | 209 | fs | model, estimate |
 | the same, white noise only | 227 | 338 | 175 | 163 | fs | model, estimate |
 | noise floor at the antenna port at 90 deg | -153.4 | -149.9 | -155.7 | -156.3 | dBc/Hz | model, estimate |
 | noise floor at phi_c | -146.4 | -143.0 | -148.7 | -149.3 | dBc/Hz | model, estimate |
@@ -289,14 +298,14 @@ The linearity figures run a 16-QAM signal through the model at each corner:
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | unit | source |
 |---|---|---|---|---|---|---|
-| EVM without predistortion | 0.76 / 1.76 | 4.19 / 3.88 | 4.29 / 4.55 | 3.76 / 3.83 | % | model |
-| EVM with predistortion | 0.001 / 0.10 | 0.11 / 0.42 | 0.33 / 0.75 | 0.31 / 0.39 | % | model |
-| ACPR without predistortion | -45.6 / -38.2 | -31.3 / -31.7 | -31.2 / -30.4 | -32.2 / -32.0 | dBc | model |
-| ACPR with predistortion | -51.9 / -50.9 | -50.8 / -45.2 | -46.6 / -40.9 | -47.0 / -45.6 | dBc | model |
-| worst mismatch sample: null | 30.2 / 24.1 | 21.7 / 20.7 | 21.9 / 18.3 | 23.4 / 22.2 | dB | model |
-| worst mismatch sample: branch A delay | 3.37 / -2.47 | 4.83 / -3.84 | -4.37 / -4.35 | -1.45 / -1.45 | deg | model |
-| EVM with predistortion, worst mismatch sample | 1.66 / 1.10 | 2.36 / 1.69 | 1.80 / 1.80 | 0.76 / 0.80 | % | model |
-| ACPR with predistortion, worst mismatch sample | -39.2 / -42.3 | -36.1 / -38.3 | -38.1 / -37.0 | -43.9 / -43.1 | dBc | model |
+| EVM without predistortion | 1.04 / 1.51 | 4.40 / 3.86 | 4.43 / 4.41 | 3.79 / 3.78 | % | model |
+| EVM with predistortion | 0.001 / 0.08 | 0.11 / 0.40 | 0.33 / 0.67 | 0.32 / 0.35 | % | model |
+| ACPR without predistortion | -43.3 / -39.4 | -30.9 / -31.8 | -30.9 / -30.7 | -32.1 / -32.1 | dBc | model |
+| ACPR with predistortion | -51.9 / -51.2 | -50.8 / -45.5 | -46.7 / -41.8 | -46.9 / -46.4 | dBc | model |
+| worst mismatch sample: null | 28.8 / 24.9 | 21.2 / 21.1 | 21.9 / 18.6 | 23.3 / 22.4 | dB | model |
+| worst mismatch sample: branch A delay | 3.38 / -2.48 | 4.84 / -3.85 | 5.55 / -4.36 | 1.85 / -1.46 | deg | model |
+| EVM with predistortion, worst mismatch sample | 1.67 / 1.10 | 2.36 / 1.69 | 2.62 / 1.77 | 0.98 / 0.78 | % | model |
+| ACPR with predistortion, worst mismatch sample | -39.2 / -42.3 | -36.1 / -38.4 | -35.0 / -37.4 | -42.5 / -43.5 | dBc | model |
 
 Each cell gives the model built on the C-only netlist and after the slash the one built on the
 lumped netlist. The table for each corner is built from the model of that corner, and the predistortion removes
@@ -324,26 +333,30 @@ but the combiner's compensation then works against it and drain efficiency at ph
 order matters. The receivers are AC coupled and settle within 46 ns of the supply reaching 90 %
 (45.8 ns at ss_cold). For linear modulation, apply the predistortion of the Linearity section, built
 at the part's own corner, to the wanted amplitude and phase before the split. The null floor limits
-the smallest amplitude to about 23 dB below the peak at the capacitance corners and to about 45 dB at
-typical on the C-only netlist, where the model that builds the table reads 45.4 dB and the
-transistors 47.3 dB; on the lumped netlist the floor is 27.5 dB at typical and 19.7 dB at ss_cold.
+the smallest amplitude to about 23 dB below the peak at the capacitance corners and to about 41 dB at
+typical on the C-only netlist, where the model that builds the table reads 40.7 dB and the
+transistors 44.0 dB; on the lumped netlist the floor is 28.1 dB at typical and 19.9 dB at ss_cold.
 
 ## Out-of-reach rows and open items
 
 | row | limit | best figure | reason |
 |---|---|---|---|
-| null at every corner | at least 25 dB | 23.33, 22.68 and 23.50 dB at ss_hot, ss_cold and ff_cold | the MIMs move by +11.5 % or -11 % against fixed inductors, which detunes path B and bounds the null below 24.9 dB (three attempts recorded) |
+| null at every corner | at least 25 dB | 23.27, 22.70 and 23.52 dB at ss_hot, ss_cold and ff_cold | the MIMs move by +11.5 % or -11 % against fixed inductors, which detunes path B and bounds the null below 24.9 dB (three attempts recorded) |
 | drain-efficiency maximum within 10 deg of phi_c | at most 10 deg | 20 deg, on the sweep's edge | drain switching loss and branch B's harmonics do not depend on phi, so efficiency keeps rising past phi_c (three attempts recorded) |
-| drain excursion at phi_c (project row) | at most 0.1 V | 0.119 V at ss_cold (0.089 V on the lumped netlist) | a shorter dead time of the split driver reaches 0.1 V only by giving up the efficiency row at phi_c (four attempts recorded) |
+| drain excursion at phi_c (project row) | at most 0.1 V | 0.122 V at ss_cold (0.092 V on the lumped netlist) | a shorter dead time of the split driver reaches 0.1 V only by giving up the efficiency row at phi_c (four attempts recorded) |
 | output switch resistance on the RC extraction (core_ron) | at most 1.8 ohm | 2.09, 2.46 and 1.84 ohm at tt, ss_hot and ff_cold | the access through the fingers' diffusion and contacts adds about 0.53 ohm to each pull-up, so the row needs about 3.2 mm of PMOS, which costs the efficiency row at phi_c (three attempts recorded) |
 | strap resistance a branch (architecture budget) | 0.1 ohm | metal straps of 0.14 to 0.24 ohm a switch, plus 0.53 to 0.62 ohm of access through the fingers' diffusion and contacts | the access falls only as the switch widens, and wider metal adds wiring capacitance on the outputs |
 | wiring capacitance on out_a and out_b (architecture budget) | 0.3 pF each | 0.81 and 0.83 pF | about 475 fF of out_a's lies between out_a and its rail (layout of commit 13dd96d), mostly the coupling between the PMOS fingers' source and drain strips and of the output plate over the rail |
-| null floors on the lumped netlist (project rows) | 23.2, 22.6 and 23.0 dB | 22.10, 19.70 and 22.68 dB at ss_hot, ss_cold and ff_cold | the lag set on the C-only netlist leaves -7.9 ps of skew at ss_cold on the lumped one; a longer lag costs drain efficiency at phi_c at ss_hot (three attempts recorded) |
-| null in 20 mismatch samples on the lumped netlist | at least 25 dB | 24.09 dB, two samples under | the same lag; the C-only row that the sign-off judges is met at 30.5 dB |
+| null floors on the lumped netlist (project rows) | 23.2, 22.6 and 23.0 dB | 22.30, 19.85 and 22.77 dB at ss_hot, ss_cold and ff_cold | the lag set on the C-only netlist leaves -6.9 ps of skew at ss_cold on the lumped one; a longer lag costs drain efficiency at phi_c at ss_hot (three attempts recorded) |
+| null in 20 mismatch samples on the lumped netlist | at least 25 dB | 24.56 dB, one sample under | the same lag; the C-only row that the sign-off judges is met at 29.4 dB |
+| output at 90 deg after both rails move to vddpa_lo, at every corner (amo_step) | -5 to -3 dB | -12.22 dB at ss_cold (-4.06, -4.22 and -3.83 dB at tt, ss_hot and ff_cold) | at -40 C with slow devices the output PMOS has too little gate drive above a 1.08 V rail |
+| the supply switching mode's transitions through the package (architecture budgets) | 2 % on each supply, 10 ns to settle | up to 6.2 % and 20.1 ns at tt (`make transitions`) | the step of the supply currents rings the bond wires against the arrays |
+| the other branch's move when one rail switches (architecture budget) | 0.2 dB | 0.35 dB at tt (`make transitions`) | through the combiner while the switched rail floats between its switches |
+| rail capacitance (architecture budget) | about 15 pF | 29.5 to 38.7 pF at tt (`make transitions`) | the gate overlap and junctions of switches sized like straps |
 
 The first two rows are recorded as out of reach in the locked limits and are still simulated and
-printed. signoff/babrix.toml ends SIGNOFF OPEN on the first three rows and on the rows of the supply
-switching mode, and signoff/babrix_core_rc.toml on core_ron. signoff/babrix_core.toml and
+printed. signoff/babrix.toml ends SIGNOFF OPEN on the first three rows, on amo_step at ss_cold and on
+the logic's flow rows, which are not built yet, and signoff/babrix_core_rc.toml on core_ron. signoff/babrix_core.toml and
 signoff/babrix_decap.toml end SIGNOFF PASS. The strap and wiring figures are from `make extract` of
 commit 9c5ad82, whose layout is that of commit 5e43b68.
 
@@ -354,11 +367,13 @@ excursion row at phi_c, which the C-only netlist misses. Branch A's lag lengthen
 the null in mismatch on the lumped netlist but costs drain efficiency at phi_c on the C-only one at
 ss_hot, and no lag meets the floors and that row on both netlists at once, so the C-only netlist
 stays the signed-off one; three attempts are recorded (`make lumped` and `signoff sim` on the lumped
-netlist of commit 9c5ad82, 2026-12-22). On Magic's resistance values the lumped netlist's A to B
-skew agrees with the RC netlist's within 0.03, 0.58 and 0.30 ps at tt, ss_hot and ss_cold.
+netlist of commit 9c5ad82, 2026-12-22, before the rail switches, which left less margin at phi_c
+still). On Magic's resistance values the lumped netlist's A to B skew agreed with the RC netlist's
+within 0.03, 0.58 and 0.30 ps at tt, ss_hot and ss_cold on that commit.
 
-The supply switching mode (the rail switches, their logic and its benches) is not built yet, and its
-rows print as not measured. Every open item stands on the pending list (signoff/pending) with its
+The supply switching mode stands at its first transistor design: its rail switches are schematics,
+and its corners, drawn switches, the logic's OpenROAD flow, its model and its section of this
+datasheet come next. The README's Supply switching mode section gives its pins and first figures. Every open item stands on the pending list (signoff/pending) with its
 figures and the run that made them.
 
 ## Layout

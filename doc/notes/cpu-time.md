@@ -8,6 +8,8 @@
 | one package run (package_peak, tt, 110 cycles, the same netlists) | 27.6 s | 27.7 s | the same |
 | the same with Magic's RC netlist of the core (1,816 fingers, 65,884 resistors) | about 2 min a cycle | | `signoff sim` of the peak bench at tt for 2 cycles, 264 s in all with the operating point |
 | the model bench at one corner (tt, the tree committed as af61656): its block runs, 20 mismatch runs of the drains, the noise deck and one whole-amplifier run at phi_c | 64 s | 65 s | `time signoff sim signoff/babrix.toml model --corner tt --samples 0`, 2026-12-21 |
+| one supply switching step run (amo_step, tt, 262.5 ns with the logic in Icarus through d_cosim, 79,476 time points) | 202 s of analysis | 3 min 30 s | `rusage` in a copy of the run folder of `signoff sim` with signoff's ngspice settings, commit 4313a04's tree, 2026-12-22 |
+| whole CI (`.ci/run`: install, 384 tests, layout, extraction, and `signoff run` on the four configurations side by side, with the supply switching mode's benches and three planted faults in signoff/babrix.toml) | 85 min 56 s user, 1 min 8 s system | 17 min 37 s on 8 cores | `.ci/run` with an empty HOME in a fresh clone of commit 4313a04 with ../shared beside it, 2026-12-22 |
 | whole CI (`.ci/run`: install, 348 tests, layout of both blocks, both extractions of the core with the lumped netlists, the array's RC extraction, the loop estimate, and `signoff run` on the four configurations side by side, with their planted faults) | 54 min 42 s user, 58 s system | 14 min 9 s on 8 cores | `.ci/run` with an empty HOME in a fresh clone of commit 9c5ad82 with ../shared beside it, 2026-12-22 |
 | whole CI (`.ci/run`: install, 308 tests, layout of both blocks, both extractions of the core, the array's RC extraction, the loop estimate, and `signoff run` on the four configurations side by side, with their planted faults) | 81 min 18 s user, 1 min 23 s system | 18 min 19 s on 8 cores | `time env HOME=$(mktemp -d) bash .ci/run` in a fresh clone of commit 1714437 with ../shared beside it, 2026-12-22 |
 | whole CI (`.ci/run`: install, 249 tests, layout, extraction, `signoff run` on signoff/babrix.toml with the model bench and signoff/babrix_core.toml, with their planted faults) | 10 min 32 s user, 26 s system | 3 min 27 s on 8 cores | `time env HOME=$(mktemp -d) bash .ci/run` in a fresh clone of commit 93ae3d1 with ../shared beside it, 2026-12-21 |
@@ -25,6 +27,12 @@ noise deck. signoff/babrix_core.toml adds DRC, LVS, extraction, three runs of th
 layout fault, signoff/babrix_core_rc.toml the same on the RC extraction (the core bench takes about
 3 minutes a corner there), and signoff/babrix_decap.toml DRC, LVS, the array's RC extraction (about
 4 minutes) and three runs of its bench.
+
+The step benches of the supply switching mode run the logic in Icarus, which ngspice starts once
+a process, so each is one tran of 262.5 ns with no separate operating point; a step run costs about
+1.8 times a plain run a time point, for the bridge's handoff each step, and about 3.5 minutes at
+one corner. signoff runs a bench only at the corners of its rows, so amo_step_one, package_step and
+rail, which have none, run in `make transitions` only.
 
 `make signoff` runs the four configurations side by side after `make extract`, which takes about 4
 min 30 s on its own. CI took 14 min 9 s of its 30-minute aim on 8 cores in its last run (commit

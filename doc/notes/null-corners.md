@@ -45,3 +45,18 @@ this size balances the three floors. `signoff run signoff/babrix.toml` on commit
 
 The 20 mismatch samples at tt give 30.4 to 50.6 dB. The project's rows null_typ and the three floors
 gate the null meanwhile.
+
+## Behind the rail switches
+
+The rail switches of the supply switching mode took about 1 ps of branch A's lag at every corner,
+and the null at ss_cold fell to 22.54 dB, under its floor. Branch A's lag load was set again, to 150
+um and 365 um of gate, which balances the ss_hot and ss_cold floors (signoff run of commit 4313a04):
+
+| corner | ratio_db | floor | skew_ps |
+|---|---|---|---|
+| tt | 44.05 | 25 (null_typ) | 16.0 |
+| ss_hot (cap low) | 23.27 | 23.2 | 18.3 |
+| ss_cold (cap high) | 22.70 | 22.6 | 11.9 |
+| ff_cold (cap low) | 23.52 | 23.0 | 14.0 |
+
+The 20 mismatch samples at tt give 29.4 to 49.9 dB.

@@ -1,0 +1,81 @@
+# Supply switching mode
+
+In the supply switching mode each branch's output pmos takes its rail from vddpa or from vddpa_lo
+(2/3 of vddpa), chosen clock by clock by the logic babrix_amo, so that a symbol of low amplitude is
+built at a smaller outphasing angle on the lower rail (Godoy et al., "A 2.5-GHz Asymmetric
+Multilevel Outphasing Power Amplifier in 65-nm CMOS", sections II and III). This
+note covers the first transistor design of the rail switches and what the first runs show. The
+figures are from the sign-off run of commit 4313a04 at tt, and those of the benches that the
+sign-off does not run (amo_step_one, package_step and rail) from `make transitions` on the same
+tree.
+
+## Rail switch
+
+babrix_rail holds two pmos switches on one branch rail. S_hi (20 mm) joins the rail to vddpa with its
+n-well on vddpa; S_lo (14 mm) joins it to vddpa_lo with its n-well on the rail, so that it blocks
+while the rail is at vddpa. Both gates swing from 0 V to the drivers' supply. Each gate has its own
+driver, a NAND of the select and the other gate's off state, a buffer, and an output inverter whose
+400 um pull-up turns its switch off in about 0.3 ns and whose narrow pull-down (16 um for S_hi, 12 um
+for S_lo) ramps the arriving gate over about 5 ns. A gate may fall only once the other gate has
+passed the trip point of its sensing inverter, which a narrow long nmos puts near 1.2 V, where the
+departing switch is nearly off, so the supplies are never joined. The drivers take their charge
+(about 30 pC a step) from a 200 pF reservoir of MOS and MIM capacitance, fed from vdd through a poly
+resistor of about 75 ohm.
+
+| figure, tt | value | run |
+|---|---|---|
+| output at 90 deg, both rails on vddpa_lo, relative to vddpa | -4.06 dB | amo_step |
+| output phase step at that move | -4.1 deg | amo_step |
+| settling within 0.1 dB after the selects move, to vddpa_lo and back | 5.6 ns, 5.5 ns | amo_step |
+| clock edge to the rail's midpoint, to vddpa_lo and back | 1.6 ns, 3.5 ns | amo_step |
+| charge through both switches while both conduct | 0 pC | amo_step |
+| drain efficiency at 90 deg, both rails on vddpa_lo | 65.2 % | amo_levels |
+| the same, branch A on vddpa and B on vddpa_lo, and the opposite | 66.9 %, 64.5 % | amo_levels |
+| drain efficiency at phi_c, both low, A high and B low, A low and B high | 42.1 %, 50.1 %, 35.1 % | amo_levels |
+| rail capacitance with S_hi on, with S_lo on | 38.7 pF, 29.5 pF | rail (make transitions) |
+
+The move back to vddpa is slower because S_hi's gate carries more charge and its ramp starts from
+the drivers' supply, 0.73 V above the point where S_hi begins to conduct. Between the departing
+switch's turn-off and the arriving switch's turn-on the rail floats, and the output pmos drains it:
+the rail falls to about 0.8 to 0.95 V for one or two carrier cycles in each direction, and the
+output dips for the same time. This is why no charge returns into vddpa_lo. The settling times
+include that dip.
+
+## Failures and fixes
+
+The switches took about 1 ps of branch A's lag at phi = 0 at every corner (14.9 to 14.0 ps at tt,
+10.7 to 9.4 ps at ss_cold), and the null at ss_cold fell to 22.54 dB under its 22.6 dB floor. The
+null floors at ss_hot and ss_cold move in opposite directions with the lag, and a lag load of 1.064
+times the previous one (150 um and 365 um of gate) balances them: 23.27 dB at ss_hot and 22.70 dB at
+ss_cold, with 44.0 dB at tt. It also lowers drain efficiency at phi_c at ss_hot to 35.65 %, against
+36.3 % before the switches.
+
+With S_hi at 15 mm the rail rose by the load current through S_hi's channel while the output
+stage's drain swung above it, and the output nmos's drain-source voltage through the package at
+ff_cold reached 2.0796 V against its 2.08 V row. S_hi at 20 mm brings it to 2.0757 V; the margin was
+15 mV with the rails on vddpa directly.
+
+At ss_cold the mode fails: with 1.08 V on the rail at -40 C the output pmos, whose gate swings from
+0 V, hardly conducts, branch A's drain reaches 0.86 V and branch B's 0.51 V, and the output falls by
+12.2 dB instead of 3.5 dB (amo_step at ss_cold in the sign-off run). The rail itself holds 1.07 V, so S_lo is not the
+cause. The low level of 2/3 of vddpa was set at tt, where 1.20 V leaves enough drive; at ss_cold it
+leaves too little. A larger output pmos, a low-threshold output pmos or a higher low level are the
+ways out, and each costs elsewhere; the mode's corners come next.
+
+## Budgets missed
+
+The rail holds about 30 to 40 pF against the architecture's 15 pF, because switches sized like
+straps carry gate overlap and junctions in proportion. With ideal supplies this costs nothing that
+the benches see, because the load drains the rail during the break before make.
+
+Through the package (amo_step's move in package_step, `make transitions`) the supplies move by up to 6.2 % against
+2 %, each taken against the die's vss, and the output settles in 20.1 ns and 12.8 ns against 10 ns.
+The cause is not the rail's charge but the step of the supply currents themselves: about 75 mA
+leaves vddpa and appears on vddpa_lo within a few ns, and the bond wire's 1 nH rings against the
+345 pF array near 270 MHz with an amplitude of about I (L/C)^(1/2), or 0.13 V, damped only by the
+wire's and the array's resistance. Slower ramps can't help without breaking the settling budget, so
+the fix lies in the decoupling or its damping, which comes with the package benches at every
+corner.
+
+When branch A's rail alone switches (amo_step_one, `make transitions`), branch B's drain fundamental moves by 0.35 dB
+and 1.5 degrees against 0.2 dB, through the combiner while branch A's rail floats.
