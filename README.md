@@ -71,6 +71,10 @@ The logic babrix_amo (rtl/babrix_amo.sv) makes the selects from the baseband's 4
 | delay[2:0] | input | alignment of the selects with the phase path, in whole clocks |
 | sel_a, sel_b | output | straight from flip-flops, a level sampled before clock edge n appearing after edge n + 1 + delay |
 
+amo_en passes one flip-flop and is not delayed with the levels, so for `delay` clocks after it
+changes the selects carry levels from before the change; it is meant to change while the baseband is
+idle.
+
 The drawn blocks' ports are pins along the whole spine or edge that the level above joins.
 
 | block | port | layer and place |
