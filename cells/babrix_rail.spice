@@ -3,7 +3,7 @@
 .subckt babrix_rail sel rail vddpa vddpa_lo vdd vss
 
 * driver reservoir
-* the gate charge of a step (about 29 pC) comes from here, so vdd sees only the slow refill
+* the gate charge of a step (30 to 40 pC) comes from here, so vdd sees only the slow refill; about 54 ohm
 xres vdd drv vss sky130_fd_pr__res_high_po w=11.5 l=0.6
 xres_mos vss drv vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=3.033 as=0 pd=21.97 ps=0 m=500
 xres_mim drv vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20 m=40
@@ -15,7 +15,8 @@ xsel_n2 selp seln vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 xsel_p2 selp seln drv drv sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * off sensing of each switch gate
-* a narrow long nmos puts the first trip point near 1.2 V, where the departing switch is nearly off
+* a narrow long nmos puts the first trip point near 1.0 V, where the departing switch stops conducting;
+* the arriving gate then takes about 1 ns to reach its own switch's threshold
 xsense_hn1 hoff_n g_hi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsense_hp1 hoff_n g_hi drv drv sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsense_hn2 hoff hoff_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -280,7 +280,7 @@ project that covers it, and every finding left unmet stands on the pending list 
        at all.
      - minor
      - Only the charge through both switches while both gates are beyond their thresholds is
-       budgeted: 0 pC at every corner, because a gate falls only after the other has passed 1.2 V.
+       budgeted: 0 pC at every corner, because a gate falls only after the other has passed about 1.0 V.
      - amo_step shoot_through_pc; project row amo_shoot_through at tt
    * - 28
      - The lag that makes the null is centred on the C-only netlist, not on the one closest to the

@@ -171,14 +171,14 @@ vddpa_lo. The logic acts in the sign-off's step benches through ngspice's d_cosi
 with real edges out of its bridges. With both selects at 0 the amplifier is the plain outphasing one,
 and every row above is taken so.
 
-The figures below are at tt from the sign-off run of commit 4313a04, with the rail switches as
-schematics and the core from its C-only extraction, the mode's first transistor design, and those
-that the sign-off does not run (through the package, one rail alone, the rails' capacitance) from
-`make transitions` on the same tree. The mode's
-other corners, its drawn switches, the logic's OpenROAD flow and its model come next; the pending
-list holds what is open.
+The figures below are at tt, unless a row names other corners, from the sign-off run of commit
+4313a04, with the rail switches as schematics and the core from its C-only extraction, the mode's
+first transistor design. Those that the sign-off does not run (through the package, one rail alone,
+the rails' capacitance) come from `make transitions` on the same tree. The mode's other corners, its
+drawn switches, the logic's OpenROAD flow and its model come next, and the pending list holds what
+is open.
 
-| figure | limit | tt | status |
+| figure | limit | value | status |
 |---|---|---|---|
 | output at 90 deg after both rails move to vddpa_lo, relative to before (dB) | -5 to -3 | -4.06 | met |
 | the same at ss_hot, ss_cold and ff_cold (dB) | -5 to -3 | -4.22, -12.22, -3.83 | missed at ss_cold |

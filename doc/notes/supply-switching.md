@@ -3,8 +3,8 @@
 In the supply switching mode each branch's output pmos takes its rail from vddpa or from vddpa_lo
 (2/3 of vddpa), chosen clock by clock by the logic babrix_amo, so that a symbol of low amplitude is
 built at a smaller outphasing angle on the lower rail (Godoy et al., "A 2.5-GHz Asymmetric
-Multilevel Outphasing Power Amplifier in 65-nm CMOS", sections II and III). This
-note covers the first transistor design of the rail switches and what the first runs show. The
+Multilevel Outphasing Power Amplifier in 65-nm CMOS", sections II and III). This note covers the
+first transistor design of the rail switches and what the first runs show. The
 figures are from the sign-off run of commit 4313a04 at tt, and those of the benches that the
 sign-off does not run (amo_step_one, package_step and rail) from `make transitions` on the same
 tree.
@@ -17,10 +17,12 @@ while the rail is at vddpa. Both gates swing from 0 V to the drivers' supply. Ea
 driver, a NAND of the select and the other gate's off state, a buffer, and an output inverter whose
 400 um pull-up turns its switch off in about 0.3 ns and whose narrow pull-down (16 um for S_hi, 12 um
 for S_lo) ramps the arriving gate over about 5 ns. A gate may fall only once the other gate has
-passed the trip point of its sensing inverter, which a narrow long nmos puts near 1.2 V, where the
-departing switch is nearly off, so the supplies are never joined. The drivers take their charge
-(about 30 pC a step) from a 200 pF reservoir of MOS and MIM capacitance, fed from vdd through a poly
-resistor of about 75 ohm.
+passed the trip point of its sensing inverter, which a narrow long nmos puts near 1.0 V (1.03 V at
+tt in a DC sweep of the inverter alone), about where the departing switch stops conducting, and the
+arriving gate then takes about a nanosecond to reach its own threshold, so the supplies are never
+joined. The drivers take their charge
+(30 to 40 pC a step) from a 200 pF reservoir of MOS and MIM capacitance, fed from vdd through a poly
+resistor of 54 ohm.
 
 | figure, tt | value | run |
 |---|---|---|
