@@ -418,6 +418,10 @@ FIGURES = {
 }
 
 
+# the levels bench reads one run a combination and phi, not one a phi
+BENCHES = (*FIGURES, "levels")
+
+
 def figures(bench, folder, plan, nodes=()):
     check_operating_point(folder)
     if bench == "levels":
@@ -442,7 +446,7 @@ def print_figures(values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m babrix.post", description="Figures of a whole-amplifier run in $SIGNOFF_DIR.")
-    parser.add_argument("bench", help=f"one of {', '.join(FIGURES)}, levels")
+    parser.add_argument("bench", help=f"one of {', '.join(BENCHES)}")
     parser.add_argument("--core", type=Path, help="the core netlist that the run simulated, for the output devices' own nodes")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     folder = os.environ.get("SIGNOFF_DIR")
@@ -450,8 +454,8 @@ def main(argv=None):
         print("post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        if args.bench not in [*FIGURES, "levels"]:
-            raise RunError(f"no bench {args.bench!r} (one of {', '.join(FIGURES)}, levels)")
+        if args.bench not in BENCHES:
+            raise RunError(f"no bench {args.bench!r} (one of {', '.join(BENCHES)})")
         nodes = probes.read_nodes(args.core) if args.core else ()
         values = figures(args.bench, Path(folder), read_run_plan(folder), nodes)
     except (RunError, spectrum.SpectrumError, probes.ProbeError) as error:

@@ -90,16 +90,14 @@ def one_step(edges, path):
 
 # envelope
 
-def on_grid(waveforms, f0, time_s):
+def on_grid(waveforms, time_s):
     """The last sample time at or before time_s."""
     step = waveforms.step
     return waveforms.time[0] + math.floor((time_s - waveforms.time[0]) / step + spectrum.GRID_TOLERANCE) * step
 
 
 def window_before(waveforms, f0, time_s, cycles):
-    stop = on_grid(waveforms, f0, time_s)
-    start = on_grid(waveforms, f0, stop - cycles / f0 + 0.5 * waveforms.step)
-    return spectrum.between(waveforms, f0, stop - round((stop - start) * f0) / f0, stop)
+    return spectrum.whole_cycles(waveforms, f0, on_grid(waveforms, time_s), cycles)
 
 
 def steady_window(waveforms, f0, time_s, cycles):
@@ -116,14 +114,18 @@ def power(window, name=OUT):
     return spectrum.fundamental(window, name, LOAD_OHM).power
 
 
+def cycle_average(waveforms, f0, samples):
+    """Mean of samples over the one cycle about each sample, with the times of the cycles' middles."""
+    per_cycle = round(1 / (f0 * waveforms.step))
+    total = np.concatenate([[0], np.cumsum(samples)])
+    middles = waveforms.time[per_cycle - 1:] - 0.5 * (per_cycle - 1) * waveforms.step
+    return middles, (total[per_cycle:] - total[:-per_cycle]) / per_cycle
+
+
 def sliding_phasor(waveforms, f0, name=OUT):
     """Fundamental phasor over one cycle about each sample, with the times of the cycles' middles."""
-    per_cycle = round(1 / (f0 * waveforms.step))
-    time = waveforms.time
-    weighted = waveforms.column(name) * np.exp(-2j * np.pi * f0 * time)
-    total = np.concatenate([[0], np.cumsum(weighted)])
-    middles = time[per_cycle - 1:] - 0.5 * (per_cycle - 1) * waveforms.step
-    return middles, (total[per_cycle:] - total[:-per_cycle]) * 2 / per_cycle
+    middles, average = cycle_average(waveforms, f0, waveforms.column(name) * np.exp(-2j * np.pi * f0 * waveforms.time))
+    return middles, 2 * average
 
 
 def settling_s(times, amplitude, start_s, stop_s, final):
@@ -185,11 +187,7 @@ def returned_charge_c(waveforms, branch, start_s, stop_s):
 
 def cycle_mean(waveforms, f0, name, reference=None):
     """One-cycle moving average of a node, less a reference node if given, at the cycles' middles."""
-    per_cycle = round(1 / (f0 * waveforms.step))
-    samples = waveforms.column(name) - (waveforms.column(reference) if reference else 0.0)
-    total = np.concatenate([[0], np.cumsum(samples)])
-    middles = waveforms.time[per_cycle - 1:] - 0.5 * (per_cycle - 1) * waveforms.step
-    return middles, (total[per_cycle:] - total[:-per_cycle]) / per_cycle
+    return cycle_average(waveforms, f0, waveforms.column(name) - (waveforms.column(reference) if reference else 0.0))
 
 
 def supply_moves(waveforms, f0, name, start_s, stop_s, ground=None):
@@ -204,7 +202,7 @@ def supply_moves(waveforms, f0, name, start_s, stop_s, ground=None):
 
 def span_efficiency(waveforms, f0, start_s, cycles):
     """Output power and drain efficiency over whole cycles from start_s, from vddpa and vddpa_lo together."""
-    first = on_grid(waveforms, f0, start_s) + waveforms.step
+    first = on_grid(waveforms, start_s) + waveforms.step
     window = spectrum.between(waveforms, f0, first, first + cycles / f0)
     output = power(window)
     supply = sum(spectrum.supply_power(window, *SUPPLIES[name]) for name in ("vddpa", "vddpa_lo"))
