@@ -240,6 +240,7 @@ def figures(waveforms, f0, measure_cycles, vddpa, vddpa_lo, switched=("a", "b"),
         values[f"rail_delay_{direction}_ns"] = max(rail_delay_s(waveforms, f0, edge, stop, vddpa, vddpa_lo) for edge in group) / 1e-9
         output, efficiency = span_efficiency(waveforms, f0, min(edge.clock_s for edge in group), TRANSITION_CYCLES)
         values[f"pout_step_{direction}_dbm"] = spectrum.dbm(output)
+        values[f"first_clock_{direction}_db"] = 10 * math.log10(output / power(settled[direction]))
         values[f"de_step_{direction}_pct"] = 100 * efficiency
     values["returned_charge_pc"] = max(returned_charge_c(waveforms, branch, *spans["lo"]) for branch in switched) / 1e-12
     values["shoot_through_pc"] = max(shoot_through_c(waveforms, branch, *spans[direction], supplies)

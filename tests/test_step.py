@@ -218,6 +218,11 @@ def test_figures_of_a_synthetic_step():
     assert values["rail_delay_hi_ns"] == pytest.approx(2.35, abs=0.01)
     assert values["shoot_through_pc"] == 0.0
     assert values["vddpa_dip_pct"] == pytest.approx(0.0, abs=1e-9)
+    # the first clock's 22 cycles hold 0.4 ns at the old level, then a + b exp(-t / tau), and their
+    # fundamental carries the mean amplitude
+    span, old, low, tail, tau = 22 / F0, 0.4e-9, 2 / 3, 1 / 3, 1e-9
+    mean = (old + low * (span - old) + tail * tau) / span
+    assert values["first_clock_lo_db"] == pytest.approx(20 * math.log10(mean / low), abs=0.01)
     assert "other_move_db" not in values
 
 

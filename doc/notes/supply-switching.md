@@ -59,10 +59,22 @@ ff_cold reached 2.0796 V against its 2.08 V row. S_hi at 20 mm brings it to 2.07
 
 At ss_cold the mode fails: with 1.08 V on the rail at -40 C the output pmos, whose gate swings from
 0 V, hardly conducts, branch A's drain reaches 0.86 V and branch B's 0.51 V, and the output falls by
-12.2 dB instead of 3.5 dB (amo_step at ss_cold in the sign-off run). The rail itself holds 1.07 V, so S_lo is not the
-cause. The low level of 2/3 of vddpa was set at tt, where 1.20 V leaves enough drive; at ss_cold it
-leaves too little. A larger output pmos, a low-threshold output pmos or a higher low level are the
-ways out, and each costs elsewhere; the mode's corners come next.
+12.2 dB instead of 3.5 dB (amo_step at ss_cold in the sign-off run of commit 4313a04). The rail itself
+holds 1.07 V, so S_lo is not the cause. The pmos is limited by its saturation current, not by its
+gate's timing: its gate sits at 0 V for about 450 ps of each cycle and the drain sags while it does.
+An .op of one branch's output pmos alone (2.4 mm, gate at 0 V, drain 0.3 V below the source, the
+kit's ss and tt libraries in ngspice 45) gives 22 mA at ss and -40 C with 1.08 V on the source,
+against 265 mA with 1.62 V, 119 mA at tt and 25 C with 1.20 V, and 74 mA at ss and 85 C with 1.08 V.
+At -40 C the slow pmos's threshold lies within about 0.15 V of the low level. The low level of 2/3 of
+vddpa was chosen at tt, where 1.20 V leaves enough drive.
+
+Three attempts are recorded in doc/attempts (runs of 2026-12-22 on patched copies of commit 62e20a2):
+a pull-down of the pmos gate twice as wide gave -11.93 dB, a pmos 1.5 times as wide -10.35 dB and a
+pmos twice as wide -9.23 dB. The output rises by about 3 dB for each doubling of the pmos, so the row
+would need it five to six times wider, with its drain capacitance and the efficiency at phi_c that
+it sets. A low-threshold pmos is no way out either: the kit's pfet_01v8_lvt has no model bin below
+0.35 um of channel, and there 2.4 mm carries 53 mA in the same .op at ss and -40 C. The row amo_step
+stays unmet at ss_cold with -12.22 dB.
 
 ## Budgets missed
 
