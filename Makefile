@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: setup test sim layout extract signoff lumped crossings package rc picture plots transitions
+.PHONY: setup test sim flow layout extract signoff lumped crossings package rc picture plots transitions
 
 # python environment, with the klayout module for the layout script
 setup: .venv/installed
@@ -33,6 +33,10 @@ sim: build/amo/babrix_amo.vvp
 build/amo/babrix_amo.vvp: rtl/babrix_amo_cosim.sv rtl/babrix_amo.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s babrix_amo_cosim -o $@ rtl/babrix_amo_cosim.sv rtl/babrix_amo.sv
+
+# the supply switching logic through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh build/flow
 
 # the drawn blocks
 layout:
