@@ -27,7 +27,7 @@ export IO_CONSTRAINTS = $(BABRIX_FLOW)/pins.tcl
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 # repair
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.15
 export SETUP_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(BABRIX_FLOW)/post_cts.tcl
