@@ -23,7 +23,7 @@ export CORE_AREA = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY = 0.45
 export IO_CONSTRAINTS = $(BABRIX_FLOW)/pins.tcl
 
-# the default port buffer is a delay cell, which gives the selects a 0.7 ns edge at the slow corner
+# the default port buffer is a delay cell (clkdlybuf4s15_1), which gives the selects slow edges
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 # repair

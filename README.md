@@ -174,9 +174,9 @@ and every row above is taken so.
 The figures below are at tt, unless a row names other corners, from the sign-off run of commit
 4313a04, with the rail switches as schematics and the core from its C-only extraction, the mode's
 first transistor design. Those that the sign-off does not run (through the package, one rail alone,
-the rails' capacitance) come from `make transitions` on the same tree. The mode's other corners, its
-drawn switches, the logic's OpenROAD flow and its model come next, and the pending list holds what
-is open.
+the rails' capacitance) come from `make transitions` on the same tree. The logic's flow rows come
+from `signoff sim signoff/babrix.toml amo_flow` on the tree of commit 81d9bf5. The mode's other
+corners, its drawn switches and its model come next, and the pending list holds what is open.
 
 | figure | limit | value | status |
 |---|---|---|---|
@@ -194,13 +194,18 @@ is open.
 | settling through the package (ns) | at most 10 | 20.1, 12.8 | missed, pending |
 | the other branch's move when one rail switches (dB) | at most 0.2 | 0.35 | missed, pending |
 | rail capacitance with S_hi on, with S_lo on (pF) | about 15 | 38.7, 29.5 | missed, pending |
+| the logic through the stock OpenROAD flow: routing, antenna and final DRC violations | at most 0 | 0 | met |
+| the logic's worst setup slack at the slow and fast corners, 5 % derate (ns) | at least 0 | 3.534, 4.401 | met |
+| the logic's worst hold slack at the slow and fast corners, 5 % derate (ns) | at least 0 | 0.610, 0.170 | met |
 
 The logic's self-checking bench in Icarus (amo_logic) drives seeded random levels at every delay,
 toggles amo_en and asserts reset between clock edges, against an independent cycle model: 0
 mismatches and 0 unknown outputs in 4,966 checks, and its planted fault (the selects taken one stage
 early in the delay line) is caught. The note Supply switching mode gives the design and its
 failures: the lag re-centred behind the switches, S_hi widened for the drain voltage through the
-package at ff_cold, and the low rail too low for the output pmos at ss_cold.
+package at ff_cold, and the low rail too low for the output pmos at ss_cold. It also gives the
+logic's floorplan, constraints and flow settings. The routed logic holds 46 cells in 811 um2, and
+`make flow` runs the flow alone into build/flow.
 
 ## Drawn blocks
 
@@ -254,7 +259,8 @@ array, Supply loop inductance and Supply pins through a package give the details
 ## Use
 
 On a fresh machine with ngspice 45 (with its Icarus bridge, ivlng), Icarus Verilog, Magic, Netgen,
-KLayout, the SKY130 kit under PDK_ROOT and the `signoff` command, two commands do everything. The first makes the Python environment, draws and
+KLayout, OpenROAD and Yosys with the stock OpenROAD flow under FLOW_HOME, the SKY130 kit under
+PDK_ROOT and the `signoff` command, two commands do everything. The first makes the Python environment, draws and
 extracts the core and the decoupling array, and runs the whole sign-off on every configuration in
 signoff/. The second runs the tests.
 
@@ -273,9 +279,10 @@ from its runs (doc/plots, committed).
 |---|---|
 | cells/ | one block a file: babrix_rx, babrix_taper, babrix_lag (with branch A's lag load), babrix_core (as the unit slices that are drawn), babrix_net, babrix_decap (as the drawn array), babrix_rail, and the top babrix |
 | rtl/ | the logic of the supply switching mode, babrix_amo, and its top level for ngspice's d_cosim |
+| flow/ | the stock OpenROAD flow's configuration for babrix_amo, its constraints and hooks, the script that runs the flow, and the timing of one corner |
 | layout/ | the klayout.db scripts that draw babrix_core and babrix_decap |
 | benches/ | ngspice testbenches: the whole-amplifier benches share inputs.spice and their control scripts and take their supplies from amplifier.spice (ideal) or package.spice; the step benches include amo_logic.spice, which runs the logic through d_cosim; core.sp and decap.sp are the drawn blocks' own benches |
-| babrix/ | the spectrum measurement, the benches' post scripts (the rail step's in babrix/step.py), the logic bench's runner, the merged extraction, the output devices' own nodes in a netlist of the core, the strap and drive-net resistance of an RC extraction, and the model: the network and switch model, the 16-QAM signal with predistortion, the noise estimate and the model's command bench |
+| babrix/ | the spectrum measurement, the benches' post scripts (the rail step's in babrix/step.py), the runners of the logic bench and the flow bench, the merged extraction, the output devices' own nodes in a netlist of the core, the strap and drive-net resistance of an RC extraction, and the model: the network and switch model, the 16-QAM signal with predistortion, the noise estimate and the model's command bench |
 | signoff/ | the sign-off configurations (the whole amplifier, the drawn core C-only and with its RC extraction, and the decoupling array), the locked limits and the pending list |
 | extra/ | configurations run outside CI: the crossings and the runs on the RC netlist |
 | tests/ | pytest cases, test inputs in tests/cases, the logic's self-checking bench and reference model in tests/amo, and the planted faults in tests/faults |

@@ -4,10 +4,10 @@ In the supply switching mode each branch's output pmos takes its rail from vddpa
 (2/3 of vddpa), chosen clock by clock by the logic babrix_amo, so that a symbol of low amplitude is
 built at a smaller outphasing angle on the lower rail (Godoy et al., "A 2.5-GHz Asymmetric
 Multilevel Outphasing Power Amplifier in 65-nm CMOS", sections II and III). This note covers the
-first transistor design of the rail switches and what the first runs show. The
-figures are from the sign-off run of commit 4313a04 at tt, and those of the benches that the
-sign-off does not run (amo_step_one, package_step and rail) from `make transitions` on the same
-tree.
+first transistor design of the rail switches, what the first runs show, and the logic's way through
+the OpenROAD flow. The figures are from the sign-off run of commit 4313a04 at tt, and those of the
+benches that the sign-off does not run (amo_step_one, package_step and rail) from `make transitions`
+on the same tree. The flow's section names its own run.
 
 ## Rail switch
 
@@ -42,6 +42,76 @@ switch's turn-off and the arriving switch's turn-on the rail floats, and the out
 the rail falls to about 0.8 to 0.95 V for one or two carrier cycles in each direction, and the
 output dips for the same time. This is why no charge returns into vddpa_lo. The settling times
 include that dip.
+
+## Logic through the OpenROAD flow
+
+babrix_amo is synthesised, placed and routed by the kit's stock OpenROAD flow on its sky130hd
+platform. flow/run.sh calls the flow's own Makefile with flow/config.mk as the design configuration
+and keeps every result in the work folder it is given, build/flow for `make flow` and the run folder
+for the amo_flow bench. Yosys reads the SystemVerilog through its slang front end.
+
+The die is 60 um by 60 um with a core of 49.2 um by 48.96 um (18 rows). The baseband's inputs are
+placed on the west edge and the selects on the east edge, towards the rail switches. The routed logic
+holds 46 cells in 811 um2, 34 % of the core: 21 flip-flops with asynchronous reset, six multiplexers,
+two NOR gates, one inverter, the tie cell, 9 port buffers (buf_2), a buf_4 behind a hold buffer on
+the local reset, and a clock tree of three clkbuf_8 with one dummy load. Tap and fill cells come on
+top.
+
+| constraint | value |
+|---|---|
+| clk | 25 ns (40 MHz), driven by buf_4, uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| amo_en, level_a, level_b, delay | driven by buf_2, input delay 0.5 ns to 5.0 ns |
+| sel_a, sel_b | 50 fF load, output delay 0 ns to 20 ns |
+| rst_n | driven by buf_2, at most 5 ns to the synchroniser, no hold check |
+
+The inputs come from the baseband's own flip-flops on the same clock, and a fifth of the period
+covers their clock-to-output time and the wire across the die. The rail switches' gate drivers are
+not clocked, so the output delay only requires a select to reach its switch within 5 ns of the edge,
+well ahead of the rail's own transition. The 50 fF load is the 3 um gate of a rail switch's select
+buffer and a few hundred microns of wire. Port delays count from the mean clock arrival at the
+registers, through the sign-off tool's SDC helper (at_mean_arrival), so that the tree's latency is
+not charged to the ports. rst_n is asynchronous and only its release is synchronised, so it keeps a
+5 ns bound instead of a clocked check.
+
+| flow setting | value | reason |
+|---|---|---|
+| CORNERS | slow fast | the flow repairs both corners, not the typical one alone |
+| SLOW_LIB_FILES | sky130_fd_sc_hd__ss_n40C_1v60 | at 1.60 V the cold view is slower on this logic than ss_100C_1v60 |
+| FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95 | the kit has no fast view above 1.95 V |
+| HOLD_SLACK_MARGIN | 0.15 ns | covers the 5 % derate of the sign-off's timing |
+| SETUP_SLACK_MARGIN | 0.1 ns | |
+| SKIP_CTS_REPAIR_TIMING | 1 | POST_CTS_TCL reads the SDC again once the tree is built, then repairs and legalises |
+| BUFFER_PORTS_ARGS | -buffer_cell sky130_fd_sc_hd__buf_2 | the default port buffer is a delay cell with slow edges |
+| placement padding of conb_1 | one site each side | a tie cell beside some cells breaks npc.2, so it is set before each legalisation |
+
+With a hold margin of 0.1 ns the removal check of the local reset at pipe_b[7] kept only 0.068 ns at
+the fast corner under the derate (the same bench on commit 89ef898). At 0.15 ns the flow inserts one
+hold buffer and the removal check keeps 0.42 ns.
+
+amo_flow runs the flow from an empty folder and then times the final design one corner at a time, each
+in its own openroad session with only that corner's Liberty loaded. It reads the flow's OpenRCX
+parasitics (one extraction serves both corners), reads the SDC again with the tree built, and applies
+a derate of 0.95 early and 1.05 late. check_setup must find nothing unconstrained. The violations
+figure adds the detailed router's DRC report, the antenna check's pin violations after routing and
+the flow's KLayout DRC count on the final GDS. A missing report or an unreadable line ends the bench
+with an error and no figure.
+
+The figures below are from `signoff sim signoff/babrix.toml amo_flow` on the tree of commit 81d9bf5.
+The run took 2 min 34 s of wall time and 175 s of CPU time (user and system), with the flow on two
+threads. The last row is flow/sta.tcl run by hand on the same design with the hot views, which the
+bench does not load.
+
+| figure | limit | value |
+|---|---|---|
+| routing, antenna and final DRC violations | at most 0 | 0 |
+| worst setup slack, slow and fast (ns) | at least 0 | 3.534, 4.401 |
+| worst hold slack, slow and fast (ns) | at least 0 | 0.610, 0.170 |
+| worst setup and hold slack at ss_100C_1v60 and ff_100C_1v95 (ns) | | 3.604 and 0.633, 4.395 and 0.183 |
+
+The worst setup path at both corners is a select to its pin. At the slow corner a select reaches its
+pin 1.82 ns after the edge at clk, 1.27 ns after the clock reaches the registers, with a 0.52 ns
+edge. The worst hold path is the level input into pipe_a[0]
+at the slow corner and the synchroniser's second stage at the fast corner.
 
 ## Failures and fixes
 
