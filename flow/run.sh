@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# flow/run.sh [WORK_HOME] [targets], by default build/flow and the routed design with the flow's own DRC
+# usage: flow/run.sh [WORK_HOME [targets]]
 set -euo pipefail
 flow=$(cd "$(dirname "$0")" && pwd)
 work=$(realpath -m "${1:-$flow/../build/flow}")
