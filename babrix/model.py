@@ -215,8 +215,11 @@ def drain_window(path, f0, cycles):
     return spectrum.whole_cycles(waveforms, f0, stop, cycles)
 
 
-def read_branches(folder, f0, cycles, switch, harmonics, currents=LOAD_CURRENTS):
-    """Both branches from the drain runs: open-circuit edges, and edge shifts against dc load current."""
+def read_branches(folder, f0, cycles, switch, harmonics, currents=LOAD_CURRENTS, rail_ohm=0.0):
+    """Both branches from the drain runs: open-circuit edges, and edge shifts against dc load current.
+
+    The rail switch is in series with the pull-up only, so it adds half its resistance to the mean.
+    """
     folder = Path(folder)
     windows = {}
     for label in currents:
@@ -238,7 +241,7 @@ def read_branches(folder, f0, cycles, switch, harmonics, currents=LOAD_CURRENTS)
             rise, fall = edge_times(average_cycle(windows[label], vector), f0, f"{folder} branch {name} at {label}A")
             rise_shift.append(spectrum.wrap_deg(360 * f0 * (rise - rise_s)) / (360 * f0))
             fall_shift.append(spectrum.wrap_deg(360 * f0 * (fall - fall_s)) / (360 * f0))
-        switch_ohm = (switch[f"r_up_{name}_ohm"] + switch[f"r_down_{name}_ohm"]) / 2
+        switch_ohm = (switch[f"r_up_{name}_ohm"] + rail_ohm + switch[f"r_down_{name}_ohm"]) / 2
         branches[name] = Branch(f0, rising, falling, rise_s, fall_s, np.array([value for _, value in loads]),
                                 np.array(rise_shift), np.array(fall_shift), switch_ohm)
     return branches["a"], branches["b"], windows["0"]
@@ -249,6 +252,14 @@ def switching_power(window, vddpa):
     power = -float(np.mean(vddpa * window.samples("i(vpa)")))
     if power <= 0:
         raise ModelError(f"{window.waveforms.path}: the open-circuit drains draw {power:.3g} W from vddpa")
+    return power
+
+
+def branch_switching_power(window, rail_v, branch):
+    """The same for one branch's output stage, through the ammeter on its own rail."""
+    power = float(np.mean(rail_v * window.samples(f"i(vrail_{branch})")))
+    if power <= 0:
+        raise ModelError(f"{window.waveforms.path}: branch {branch}'s open-circuit drain draws {power:.3g} W from its rail")
     return power
 
 

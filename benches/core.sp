@@ -3,9 +3,10 @@ babrix_core output admittance of both branches, each switch on in turn, loaded b
 .include ../cells/babrix_core.spice
 .include ../cells/babrix_net.spice
 
-* supplies
+* supplies, with the output stage's rail at core_rail (vddpa_lo for the supply switching mode)
+.param core_rail={vddpa}
 vsup vdd 0 {vdd}
-vpa vddpa 0 {vddpa}
+vpa vddpa 0 {core_rail}
 
 * static inputs through 50 ohm and the lag buffers that drive the core in the amplifier
 vin source 0 0

@@ -5,9 +5,12 @@ babrix_core open-circuit drain waveforms, both branches driven from one phase th
 .include ../cells/babrix_core.spice
 .include plan.spice
 
-* supplies
+* supplies, with the output stage's rail at drain_rail (vddpa_lo for the supply switching mode)
+.param drain_rail={vddpa}
 vsup vdd 0 {vdd}
-vpa vddpa 0 {vddpa}
+vpa vddpa 0 {drain_rail}
+vrail_a vddpa rail_a 0
+vrail_b vddpa rail_b 0
 
 * one source through 50 ohm to each receiver, so the drains differ only by the lag
 .param vin_peak=0.632
@@ -31,7 +34,7 @@ xlag_load_a taper_a vdd 0 babrix_lag_load
 xrx_b in_b rx_b vdd 0 babrix_rx
 xtaper_b rx_b taper_b vdd 0 babrix_taper
 xlag_b taper_b drive_b vdd 0 babrix_lag
-xcore drive_a drive_b out_a out_b vdd vddpa vddpa 0 babrix_core
+xcore drive_a drive_b out_a out_b vdd rail_a rail_b 0 babrix_core
 
 * dc load currents out of the drains, stepped in the transients
 iload_a out_a 0 dc 0

@@ -260,6 +260,8 @@ def write_drains(folder, lag_s=30e-12, kappa_rise=0.1e-9, kappa_fall=-0.25e-9, s
             "v(out_a)": drain_wave(time, lag_s, kappa_rise * current, kappa_fall * current),
             "v(out_b)": drain_wave(time, 0.0, kappa_rise * current, kappa_fall * current),
             "i(vpa)": np.full_like(time, -4e-3),
+            "i(vrail_a)": np.full_like(time, 1.5e-3),
+            "i(vrail_b)": np.full_like(time, 2.5e-3),
         }
         write_wrdata(folder / f"drains_{label}.txt", time, columns)
 
@@ -279,6 +281,22 @@ def test_drain_runs_give_edges_and_shift_tables(tmp_path):
     assert branch_a.rise_shift_s == pytest.approx(0.1e-9 * currents, abs=0.05e-12)
     assert branch_b.fall_shift_s == pytest.approx(-0.25e-9 * currents, abs=0.05e-12)
     assert model.switching_power(window, VDDPA) == pytest.approx(7.2e-3)
+
+
+def test_rail_switch_adds_half_its_resistance(tmp_path):
+    write_drains(tmp_path)
+    branch_a, branch_b, _ = model.read_branches(tmp_path, F0, 10, SWITCH, HARMONICS, rail_ohm=0.5)
+    assert branch_a.switch_ohm == pytest.approx(1.35)
+    assert branch_b.switch_ohm == pytest.approx(1.45)
+
+
+def test_each_branch_draws_through_its_own_rail(tmp_path):
+    write_drains(tmp_path)
+    window = model.drain_window(tmp_path / "drains_0.txt", F0, 10)
+    assert model.branch_switching_power(window, 1.2, "a") == pytest.approx(1.8e-3)
+    assert model.branch_switching_power(window, 1.2, "b") == pytest.approx(3.0e-3)
+    with pytest.raises(model.ModelError, match="branch a"):
+        model.branch_switching_power(window, -1.2, "a")
 
 
 def test_edge_pulses_rebuild_the_drain_harmonics(tmp_path):
@@ -388,3 +406,36 @@ def test_mismatch_header_switches_mismatch_on(tmp_path):
     header.write_text(".param MC_MM_SWITCH=1\n.option seed=1\n")
     with pytest.raises(model.ModelError):
         model_bench.mismatch_header(header, 7, tmp_path / "sample.spice")
+
+
+# the level combinations against the transistors
+
+class FixedAmplifier:
+    def __init__(self, load_w):
+        self.load_w = load_w
+
+    def operate(self, phi):
+        return model.OperatingPoint(phi, np.array([1.0]), self.load_w[phi], 2 * self.load_w[phi], ((0, 0), (0, 0)), 1)
+
+
+class FixedBlocks:
+    def __init__(self, load_w):
+        self.load_w = load_w
+
+    def amplifier(self, name):
+        return FixedAmplifier(self.load_w[name])
+
+
+@pytest.mark.parametrize("worst", [("lolo", "90"), ("hilo", "phic")])
+def test_level_figures_take_the_worst_combination(worst):
+    phi_c = 26.565
+    load_w = {name: {90.0: 0.05, phi_c: 0.01} for name in ("hihi", "lolo", "hilo", "lohi")}
+    measured = {(name, label): (spectrum.dbm(load_w[name][phi]), 50.0) for name in load_w for label, phi in (("90", 90.0), ("phic", phi_c))}
+    measured[("lohi", "90")] = (measured[("lohi", "90")][0] - 0.2, 50.0)
+    name, label = worst
+    measured[worst] = (measured[worst][0] + 0.3, 48.0)
+    values = model_bench.level_figures(FixedBlocks(load_w), measured, phi_c)
+    assert values["levels_error_db"] == pytest.approx(0.3)
+    assert values[f"de_{label}_{name}_model_pct"] == pytest.approx(50.0)
+    assert values[f"de_{label}_{name}_transistor_pct"] == 48.0
+    assert values[f"pout_{label}_{name}_transistor_dbm"] - values[f"pout_{label}_{name}_model_dbm"] == pytest.approx(0.3)
