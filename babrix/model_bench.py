@@ -156,8 +156,16 @@ def level_figures(blocks, measured, phi_c):
     return values
 
 
-def mode(header, netlist, folder, blocks, supplies, hihi_points):
-    """The 16-QAM signal through the supply switching mode, with the rails' moves and charge from their blocks."""
+@dataclasses.dataclass(frozen=True)
+class ModeParts:
+    combinations: dict
+    steps: dict
+    energies: dict
+    capacitance: dict
+
+
+def mode_parts(header, netlist, folder, blocks, supplies, hihi_points):
+    """The four combinations' tables, and the rails' moves and charge from their blocks."""
     log = simulate.run(BENCHES / "rail.sp", folder / "rail", header, netlist)
     capacitance = simulate.figures(log, CAPACITANCE_FIGURES, "rail")
     run = folder / "model_rail"
@@ -174,7 +182,14 @@ def mode(header, netlist, folder, blocks, supplies, hihi_points):
     for name in amo.COMBINATIONS:
         points = hihi_points if name == "hihi" else [blocks.amplifier(name).operate(phi) for phi in PHIS_DEG]
         combinations[name] = amo.combination(name, PHIS_DEG, [point.fundamental for point in points], [point.supply_w for point in points])
-    result = amo.run(combinations, steps, energies, supplies["lo"] / supplies["hi"])
+    return ModeParts(combinations, steps, energies, capacitance)
+
+
+def mode(header, netlist, folder, blocks, supplies, hihi_points):
+    """The 16-QAM signal through the supply switching mode."""
+    parts = mode_parts(header, netlist, folder, blocks, supplies, hihi_points)
+    steps, energies, capacitance = parts.steps, parts.energies, parts.capacitance
+    result = amo.run(parts.combinations, steps, energies, supplies["lo"] / supplies["hi"])
     values = {
         **amo.figures(result),
         "rail_hi_ohm": blocks.rails["rail_hi_ohm"],
@@ -188,7 +203,7 @@ def mode(header, netlist, folder, blocks, supplies, hihi_points):
         "rail_step_delay_lo_ns": steps["lo"].delay_s / 1e-9,
         "rail_step_delay_hi_ns": steps["hi"].delay_s / 1e-9,
     }
-    return values, amo.plot_data(result, combinations)
+    return values, amo.plot_data(result, parts.combinations)
 
 
 def figures(environment=os.environ, mode_corners=()):
