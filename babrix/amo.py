@@ -342,6 +342,7 @@ class Mode:
     thresholds: Thresholds
     luts: dict
     plain: Result
+    plain_before: Result
     predistorted: dict
     before: Result
     reference: np.ndarray
@@ -367,10 +368,12 @@ def run(combinations, steps, energies, ratio, misalignments=(-MISALIGNMENT_S, MI
     plan = level_plan(*clock_extremes(np.abs(fine) / peak, margin), thresholds, mixed_floor)
     plain_plan = np.full(plan.shape, "hihi")
 
+    ideal = ideal_luts(combinations, ratio)
     plain = synthesize(fine, peak, combinations, luts, plain_plan, steps, energies, 0.0)
+    plain_before = synthesize(fine, peak, combinations, ideal, plain_plan, steps, energies, 0.0)
     predistorted = {value: synthesize(fine, peak, combinations, luts, plan, steps, energies, value) for value in misalignments}
-    before = synthesize(fine, peak, combinations, ideal_luts(combinations, ratio), plan, steps, energies, misalignments[-1])
-    return Mode(thresholds, luts, plain, predistorted, before, reference, margin)
+    before = synthesize(fine, peak, combinations, ideal, plan, steps, energies, misalignments[-1])
+    return Mode(thresholds, luts, plain, plain_before, predistorted, before, reference, margin)
 
 
 def figures(mode):
@@ -439,7 +442,8 @@ def plot_data(mode, combinations):
         }
     spectra = {}
     worst = max(mode.predistorted, key=lambda value: modulation.evm_pct(to_base(mode.predistorted[value].output, mode.reference.size), mode.reference))
-    for label, result in (("plain", mode.plain), ("amo_before", mode.before), ("amo_after", mode.predistorted[worst])):
+    for label, result in (("plain_before", mode.plain_before), ("plain_after", mode.plain), ("amo_before", mode.before),
+                          ("amo_after", mode.predistorted[worst])):
         frequency, density = modulation.power_spectrum(to_base(result.output, mode.reference.size))
         spectra[label] = {"frequency_hz": frequency.tolist(), "density_db": (10 * np.log10(np.maximum(density, 1e-30))).tolist()}
     return {

@@ -271,3 +271,15 @@ def test_run_needs_all_four_tables():
     del combinations["lohi"]
     with pytest.raises(amo.AmoError, match="lohi"):
         amo.run(combinations, {"lo": sharp_step(), "hi": sharp_step()}, {"lo": 0.0, "hi": 0.0}, RATIO)
+
+
+def test_plot_data_holds_both_modes(ideal_mode):
+    combinations, mode = ideal_mode
+    data = amo.plot_data(mode, combinations)
+    assert set(data["spectrum"]) == {"plain_before", "plain_after", "amo_before", "amo_after"}
+    curves = data["efficiency"]
+    # constant supplies of 4 W in hi/hi and 2 W in lo/lo: the mode halves the supply up to the low threshold
+    low = np.array(curves["combination"]) == "lolo"
+    assert np.array(curves["de_amo_pct"])[low] == pytest.approx(2 * np.array(curves["de_plain_pct"])[low])
+    assert sum(data["amplitude_pdf"]["probability"]) == pytest.approx(1.0)
+    assert data["combinations"]["lolo"]["am_am_db"][-1] == pytest.approx(20 * math.log10(RATIO))
