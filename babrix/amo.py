@@ -18,7 +18,7 @@ FINE_RATE = modulation.SAMPLE_RATE * OVERSAMPLING
 CLOCK_HZ = 40e6
 CLOCK_SAMPLES = round(FINE_RATE / CLOCK_HZ)
 
-# Select edge to the rail's midpoint, fastest and slowest over the corners (amo_step's rail_delay_lo_ns
+# Clock edge to the rail's midpoint, fastest and slowest over the corners (amo_step's rail_delay_lo_ns
 # and rail_delay_hi_ns in the sign-off run of commit 4313a04). The baseband aligns the phases with the
 # middle of that range, so half the spread is left over at a corner.
 RAIL_DELAY_RANGE_S = (1.4e-9, 4.6e-9)
