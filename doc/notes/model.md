@@ -93,7 +93,9 @@ comparison gave agreement within 0.23 dB and a worst mismatch null of 30.1 dB.
 At tt the model bench also models the supply switching mode (`--mode-corners tt`), whose transistor
 design is shown at typical only. Each branch is modelled on each rail level from its own block runs,
 and an amplifier is formed for each of the four level combinations (hi/hi, lo/lo, hi/lo and lo/hi,
-branch A first). Hi/hi is plain outphasing.
+branch A first). Hi/hi is plain outphasing. At every corner the plain model now counts S_hi in
+series with each pull-up, and model_phic reads 0.07, 0.12, 0.20 and 0.02 dB at tt, ss_hot, ss_cold
+and ff_cold (`signoff sim signoff/babrix.toml model` at each corner, commit 6adc842).
 
 ### Equations
 
@@ -152,8 +154,8 @@ The select-to-rail delay spans 1.4 to 4.6 ns over the corners (amo_step's rail_d
 rail_delay_hi_ns in the sign-off run of commit 4313a04). The baseband aligns the phases with the
 middle of that span, so the model runs the signal with delta = +1.6 ns and -1.6 ns and prints the
 worse EVM. EVM and ACPR are taken after the signal returns to the 80 MHz grid through a Kaiser
-(beta 10) resampling filter. Before predistortion means the AMO
-paper's decomposition (section II-A, eq. 1) with ideal sources on levels 1 and vddpa_lo / vddpa.
+(beta 10) resampling filter. Before predistortion means the AMO paper's decomposition (section II-A,
+eq. 1) with ideal sources on levels 1 and vddpa_lo / vddpa.
 
 ### Parameters
 
@@ -175,7 +177,7 @@ rail deck puts the rail's midpoint 1.08 and 3.01 ns after the select edge, again
 
 The model bench runs amo_levels and the peak bench on the whole amplifier at the corner, and with its
 phi_c run compares all four combinations. Run of `signoff sim signoff/babrix.toml model --corner tt`
-on commit 6ed26f2:
+on commit 6ed26f2, repeated on commit 6adc842 with the same figures:
 
 | combination | phi | output power, transistors (dBm) | model (dBm) | drain efficiency, transistors (%) | model (%) |
 |---|---|---|---|---|---|
