@@ -95,7 +95,8 @@ design is shown at typical only. Each branch is modelled on each rail level from
 and an amplifier is formed for each of the four level combinations (hi/hi, lo/lo, hi/lo and lo/hi,
 branch A first). Hi/hi is plain outphasing. At every corner the plain model now counts S_hi in
 series with each pull-up, and model_phic reads 0.07, 0.12, 0.20 and 0.02 dB at tt, ss_hot, ss_cold
-and ff_cold (`signoff sim signoff/babrix.toml model` at each corner, commit 6adc842).
+and ff_cold (`signoff sim signoff/babrix.toml model` at each corner, commit 6adc842 at tt and
+0a8b7d6, which changes only a comment of the model, at the others).
 
 ### Equations
 
