@@ -132,6 +132,77 @@ def qam_spectrum(spec, path):
     finish(figure, axis, "16-QAM, 5 Msym/s, model at tt; shaded: adjacent channels", path)
 
 
+def mode_record(spec):
+    try:
+        return model_record(spec, "tt")["amo"]
+    except KeyError:
+        raise SystemExit(f"datasheet_plots: {spec / 'model' / 'tt' / 'model.json'} has no supply switching record")
+
+
+def mode_efficiency(spec, path):
+    mode = mode_record(spec)
+    curve = mode["efficiency"]
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    axis.plot(curve["pout_dbm"], curve["de_plain_pct"], color="black", label="plain outphasing")
+    axis.plot(curve["pout_dbm"], curve["de_amo_pct"], color="tab:red", label="supply switching")
+    axis.set_xlabel("output power (dBm)")
+    axis.set_ylabel("drain efficiency (%)")
+    axis.set_xlim(-5, 20)
+    axis.set_ylim(0, 80)
+
+    # the signal's amplitude, as a fraction of the hi/hi peak, put on the same power axis
+    peak_dbm = max(curve["pout_dbm"])
+    amplitude = np.array(mode["amplitude_pdf"]["amplitude"])
+    probability = np.array(mode["amplitude_pdf"]["probability"])
+    shown = amplitude > 0
+    density = axis.twinx()
+    density.fill_between(peak_dbm + 20 * np.log10(amplitude[shown]), probability[shown], color="tab:blue", alpha=0.2, step="mid")
+    density.set_ylabel("16-QAM amplitude probability per bin", fontsize=7)
+    density.set_ylim(0, 2.5 * float(np.max(probability)))
+    for name in ("low", "high"):
+        axis.axvline(peak_dbm + 20 * np.log10(mode["thresholds"][name]), color="grey", linewidth=0.5)
+    finish(figure, axis, "model at tt; grey lines: level thresholds; shaded: the signal's amplitude", path)
+
+
+def mode_combinations(spec, path):
+    mode = mode_record(spec)
+    figure, (gain_axis, phase_axis) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
+    for name, colour in (("hihi", "black"), ("lolo", "tab:blue"), ("hilo", "tab:red"), ("lohi", "tab:green")):
+        curve = mode["combinations"][name]
+        phi = np.array(curve["phi_deg"])
+        shown = phi >= 2
+        label = f"A {name[:2]}, B {name[2:]}"
+        gain_axis.plot(phi[shown], np.array(curve["am_am_db"])[shown], color=colour, label=label)
+        phase_axis.plot(phi[shown], np.array(curve["am_pm_deg"])[shown], color=colour)
+    gain_axis.set_ylabel("output against hi/hi at 90 deg (dB)")
+    gain_axis.set_ylim(-30, 2)
+    phase_axis.set_ylabel("output phase (deg)")
+    for axis in (gain_axis, phase_axis):
+        axis.set_xlabel("phi (deg)")
+        axis.set_xlim(0, 90)
+    finish(figure, gain_axis, "level combinations, model at tt", path)
+
+
+def mode_spectrum(spec, path):
+    traces = mode_record(spec)["spectrum"]
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    for name, label, colour, style in (("plain_before", "plain, without predistortion", "black", ":"),
+                                       ("plain_after", "plain, with predistortion", "black", "-"),
+                                       ("amo_before", "supply switching, without predistortion", "tab:red", ":"),
+                                       ("amo_after", "supply switching, with predistortion", "tab:red", "-")):
+        frequency = np.array(traces[name]["frequency_hz"])
+        density = np.array(traces[name]["density_db"])
+        axis.plot(frequency / 1e6, density - np.max(density), color=colour, linestyle=style, linewidth=0.8, label=label)
+    for side in (-1, 1):
+        centre = side * modulation.CHANNEL_SPACING
+        axis.axvspan((centre - modulation.CHANNEL_BANDWIDTH / 2) / 1e6, (centre + modulation.CHANNEL_BANDWIDTH / 2) / 1e6, color="grey", alpha=0.1)
+    axis.set_xlim(-20, 20)
+    axis.set_ylim(-90, 5)
+    axis.set_xlabel("offset from the carrier (MHz)")
+    axis.set_ylabel("power density (dB, peak 0)")
+    finish(figure, axis, "16-QAM, 5 Msym/s, model at tt; shaded: adjacent channels", path)
+
+
 def comparison(spec, plan):
     """Model against transistors at every phi that a bench ran, as a markdown table."""
     lines = ["| corner | phi (deg) | output power, transistors (dBm) | model (dBm) | drain efficiency, transistors (%) | model (%) | AM-PM, transistors (deg) | model (deg) |",
@@ -171,6 +242,9 @@ def main(argv=None):
         power_and_efficiency(arguments.spec, plan, arguments.out / "power_efficiency.png")
         am_pm(arguments.spec, plan, arguments.out / "am_pm.png")
         qam_spectrum(arguments.spec, arguments.out / "qam_spectrum.png")
+        mode_efficiency(arguments.spec, arguments.out / "mode_efficiency.png")
+        mode_combinations(arguments.spec, arguments.out / "mode_combinations.png")
+        mode_spectrum(arguments.spec, arguments.out / "mode_spectrum.png")
     except (post.RunError, spectrum.SpectrumError, modulation.ModulationError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
