@@ -5,8 +5,9 @@
 * driver reservoir
 * the gate charge of a step (30 to 40 pC) comes from here, so vdd sees only the slow refill; about 54 ohm
 xres vdd drv vss sky130_fd_pr__res_high_po w=11.5 l=0.6
-xres_mos vss drv vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=3.033 as=0 pd=21.97 ps=0 m=500
-xres_mim drv vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20 m=40
+* drawn as 40 of the decoupling array's units (12 fingers under one MIM unit each), about 195 pF
+xres_mos vss drv vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=3.033 as=0 pd=21.97 ps=0 m=480
+xres_mim drv vss sky130_fd_pr__cap_mim_m3_1 w=25.05 l=20.56 m=40
 
 * select buffer
 xsel_n1 seln sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,12 +57,4 @@ xs_hi rail g_hi vddpa vddpa sky130_fd_pr__pfet_01v8 w=20000 l=0.15 nf=4000 ad=28
 * 14 mm with only vddpa_lo of gate drive gives about 0.5 ohm
 xs_lo rail g_lo vddpa_lo rail sky130_fd_pr__pfet_01v8 w=14000 l=0.15 nf=2800 ad=1960 as=1965 pd=14784 ps=14826
 
-* estimated wire and well loads
-* s_lo's n-well, about 12,000 um^2 at 0.12 fF/um^2 to the substrate
-cwell_lo rail vss 1.5p
-* rail plates from the switches to the core
-cwire_rail rail vss 1p
-* each gate net across its switch's fingers
-cwire_hi g_hi vss 0.3p
-cwire_lo g_lo vss 0.3p
 .ends babrix_rail
