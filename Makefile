@@ -38,12 +38,15 @@ build/amo/babrix_amo.vvp: rtl/babrix_amo_cosim.sv rtl/babrix_amo.sv
 layout:
 	python3 layout/babrix_core.py build/gds/babrix_core.gds
 	python3 layout/babrix_decap.py build/gds/babrix_decap.gds
+	python3 layout/babrix_rail.py build/gds/babrix_rail.gds
 
 # The core's C-only extraction with parallel fingers merged, which signoff/babrix.toml simulates, and its
 # RC extraction, from which the straps, drive nets and input nets are lumped into two copies of the
 # merged netlist, one following the corner's resistor parameters and one at Magic's values; the
 # decoupling array's RC extraction, merged with its series resistance lumped; the loop inductance
-# estimate. The strap script reads Magic's node positions from signoff's extraction folder.
+# estimate; the rail switch's C-only extraction merged and named after its schematic, and its RC
+# extraction with each supply port's series resistance printed. The strap script reads Magic's node
+# positions from signoff's extraction folder.
 extract: layout
 	signoff extract signoff/babrix_core.toml babrix_core
 	python3 -m babrix.extraction build/extracted/babrix_core.spice build/merged/babrix_core.spice
@@ -62,6 +65,13 @@ extract: layout
 	python3 -m babrix.extraction build/extracted/babrix_decap.spice build/merged/babrix_decap.spice \
 		--cell babrix_decap --nets supply --lump supply vss
 	python3 scripts/loop_inductance.py build/gds/babrix_core.gds build/gds/babrix_decap.gds --out build/loop/loop.spice
+	signoff extract extra/rail_conly.toml babrix_rail
+	python3 -m babrix.extraction build/extracted/babrix_rail.spice build/merged/babrix_rail.spice \
+		--cell babrix_rail --nets rail g_hi g_lo --schematic cells/babrix_rail.spice
+	signoff extract signoff/babrix_rail.toml babrix_rail
+	cp build/extracted/babrix_rail.spice build/rc/babrix_rail.spice
+	python3 -m babrix.extraction build/rc/babrix_rail.spice build/rc/babrix_rail_lumped.spice \
+		--cell babrix_rail --nets rail --lump rail vddpa vddpa_lo | tee build/rc/rail_straps.txt
 
 # the whole sign-off, every configuration in signoff/, side by side; each log is printed whole once
 # every run has ended, in the configurations' order
@@ -89,6 +99,7 @@ rc: extract
 picture: layout
 	python3 scripts/layout_picture.py build/gds/babrix_core.gds doc/layout.png
 	python3 scripts/layout_picture.py build/gds/babrix_decap.gds doc/decap.png --pixels 480
+	python3 scripts/layout_picture.py build/gds/babrix_rail.gds doc/rail.png --pixels 360
 
 # the datasheet's curves, from the runs of the last make signoff
 plots:

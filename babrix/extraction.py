@@ -12,6 +12,11 @@ when 1 A leaves them evenly and returns at the port (babrix.straps). The MIM uni
 because their plates lie on the planes while each gate is reached through its poly, and one resistance
 shared by both would overstate the array's series resistance. The wiring capacitors are then summed
 between each pair of nets.
+
+Poly resistors are kept as Magic wrote them. With --schematic, each merged device that has exactly one
+instance of the schematic on its model, length, gate, bulk and channel nets takes that instance's name
+and terminal order and is written whole, as the schematic writes it, so that benches can probe it by
+the schematic's name.
 """
 
 import argparse
@@ -25,6 +30,7 @@ from babrix import straps
 
 WIDEST_PART_UM = 1000.0
 MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
+RESISTOR_MODELS = ("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__res_generic_po")
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 JUNCTIONS = ("ad", "as", "pd", "ps")
@@ -79,6 +85,15 @@ class Netlist:
     fingers: list
     capacitors: list
     units: list = dataclasses.field(default_factory=list)
+    resistors: list = dataclasses.field(default_factory=list)
+
+
+@dataclasses.dataclass(frozen=True)
+class Instance:
+    """A MOS instance of the schematic: its name and its drain and source nets."""
+    name: str
+    drain: str
+    source: str
 
 
 def number(text, where):
@@ -106,7 +121,7 @@ def logical_lines(text):
 
 def parse(text, cell, rc=False):
     """The netlist's devices and capacitors; with rc, its resistors are allowed and left to babrix.straps."""
-    name, ports, fingers, capacitors, units, ended = None, None, [], [], [], False
+    name, ports, fingers, capacitors, units, resistors, ended = None, None, [], [], [], [], False
     for line_number, line in logical_lines(text):
         where = f"line {line_number}"
         fields = line.split()
@@ -121,6 +136,9 @@ def parse(text, cell, rc=False):
             raise NetlistError(f"{where}: {line!r} lies outside the .subckt")
         elif head.startswith("x") and len(fields) > 3 and fields[3] in MIM_MODELS:
             units.append(mim_unit(fields, where))
+        elif head.startswith("x") and len(fields) > 4 and fields[4] in RESISTOR_MODELS:
+            parameters(fields, 5, ("w", "l"), where)
+            resistors.append(fields)
         elif head.startswith("x"):
             fingers.append(finger(fields, where))
         elif head.startswith("r") and rc:
@@ -137,7 +155,7 @@ def parse(text, cell, rc=False):
         raise NetlistError(f"the netlist holds {name}, not {cell}")
     if not fingers and not units:
         raise NetlistError(f"{cell} has no devices")
-    return Netlist(name, ports, fingers, capacitors, units)
+    return Netlist(name, ports, fingers, capacitors, units, resistors)
 
 
 def parameters(fields, first, required, where):
@@ -205,7 +223,8 @@ def on_nets(netlist):
                                    bulk=base(item.bulk)) for item in netlist.fingers]
     units = [dataclasses.replace(unit, top=base(unit.top), bottom=base(unit.bottom)) for unit in netlist.units]
     capacitors = [(name, base(a), base(b), value) for name, a, b, value in netlist.capacitors]
-    return Netlist(netlist.name, netlist.ports, fingers, capacitors, units)
+    resistors = [[fields[0], *(base(node) for node in fields[1:4]), *fields[4:]] for fields in netlist.resistors]
+    return Netlist(netlist.name, netlist.ports, fingers, capacitors, units, resistors)
 
 
 def terminals(netlist, port):
@@ -235,6 +254,38 @@ def series_resistance(text, netlist, ports):
     return series
 
 
+def schematic_instances(text, cell):
+    """The schematic's MOS instances of one subcircuit, by (model, length, gate, bulk, channel nets)."""
+    instances, inside, found = {}, False, False
+    for line_number, line in logical_lines(text):
+        fields = line.split()
+        head = fields[0].lower()
+        if head == ".subckt":
+            inside = fields[1] == cell
+            found = found or inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x") and len(fields) > 5 and "=" not in fields[5] and "fet" in fields[5]:
+            values = parameters(fields, 6, ("l",), f"schematic line {line_number}")
+            drain, gate, source, bulk, model = fields[1:6]
+            key = (model, round(values["l"], 6), gate, bulk, tuple(sorted((drain, source))))
+            instances.setdefault(key, []).append(Instance(fields[0], drain, source))
+    if not found:
+        raise NetlistError(f"the schematic holds no .subckt {cell}")
+    return instances
+
+
+def names(devices, instances):
+    """Each device's schematic instance where exactly one instance and one device share its key."""
+    keys = [(device.model, round(device.l, 6), device.gate, device.bulk, device.ends) for device in devices]
+    named = {}
+    for index, key in enumerate(keys):
+        candidates = instances.get(key, [])
+        if len(candidates) == 1 and keys.count(key) == 1:
+            named[index] = candidates[0]
+    return named
+
+
 def parts(device):
     """Finger counts of the parts that a device is written as, none wider than WIDEST_PART_UM."""
     count = math.ceil(device.fingers * device.finger_w / WIDEST_PART_UM)
@@ -255,8 +306,9 @@ def summed(capacitors):
     return [(f"cw{index}", a, b, value) for index, ((a, b), value) in enumerate(totals.items())]
 
 
-def write(netlist, devices, source, groups=(), series=None):
+def write(netlist, devices, source, groups=(), series=None, named=None):
     """The merged netlist; with series, the fingers and wiring sit on PORT_array behind each port's resistance."""
+    named = named or {}
     inner = {port: f"{port}_array" for port in series or {}}
     net = lambda name: inner.get(name, name)
     what = ("Magic's RC extraction with parallel devices merged and each port's series resistance lumped"
@@ -265,6 +317,17 @@ def write(netlist, devices, source, groups=(), series=None):
              f"* generated by babrix.extraction from {source}; a build product, not edited by hand",
              f".subckt {netlist.name} {' '.join(netlist.ports)}"]
     for index, device in enumerate(devices):
+        if index in named:
+            instance = named[index]
+            first, second = device.ends
+            drain_first = instance.drain == first and (instance.source == second or first != second)
+            area = device.area if drain_first else device.area[::-1]
+            perimeter = device.perimeter if drain_first else device.perimeter[::-1]
+            lines.append(
+                f"{instance.name} {net(instance.drain)} {net(device.gate)} {net(instance.source)} {net(device.bulk)}"
+                f" {device.model} w={device.fingers * device.finger_w:.6g} l={device.l:.6g} nf={device.fingers}"
+                f" ad={area[0]:.6g} as={area[1]:.6g} pd={perimeter[0]:.6g} ps={perimeter[1]:.6g}")
+            continue
         for part, fingers in enumerate(parts(device)):
             share = fingers / device.fingers
             first, second = device.ends
@@ -273,6 +336,8 @@ def write(netlist, devices, source, groups=(), series=None):
                 f" w={fingers * device.finger_w:.6g} l={device.l:.6g} nf={fingers}"
                 f" ad={device.area[0] * share:.6g} as={device.area[1] * share:.6g}"
                 f" pd={device.perimeter[0] * share:.6g} ps={device.perimeter[1] * share:.6g}")
+    for fields in netlist.resistors:
+        lines.append(" ".join([fields[0], *(net(node) for node in fields[1:4]), *fields[4:]]))
     for index, (unit, count) in enumerate(groups):
         lines.append(f"xc{index} {unit.top} {unit.bottom} {unit.model} w={unit.w:.6g} l={unit.l:.6g} m={count}")
     for name, a, b, value in summed(netlist.capacitors) if series else netlist.capacitors:
@@ -289,6 +354,7 @@ def main(argv=None):
     parser.add_argument("output", type=Path)
     parser.add_argument("--cell", default="babrix_core")
     parser.add_argument("--nets", nargs="*", default=["out_a", "out_b"], help="nets whose wiring capacitance is printed")
+    parser.add_argument("--schematic", type=Path, help="name the merged devices after this schematic's instances")
     parser.add_argument("--lump", nargs="+", metavar="PORT",
                         help="the netlist is an RC extraction: merge on nets and lump these ports' series resistance")
     args = parser.parse_args(argv)
@@ -308,6 +374,13 @@ def main(argv=None):
             netlist = on_nets(netlist)
         devices = merge(netlist.fingers)
         groups = merge_units(netlist.units)
+        named = {}
+        if args.schematic:
+            try:
+                schematic = args.schematic.read_text()
+            except OSError as error:
+                raise NetlistError(f"{args.schematic}: can't read ({error.strerror})") from error
+            named = names(devices, schematic_instances(schematic, args.cell))
         unknown = [net for net in args.nets if net not in netlist.ports and not any(net in (a, b) for _, a, b, _ in netlist.capacitors)]
         if unknown:
             raise NetlistError(f"no net {', '.join(unknown)} in {args.cell}")
@@ -315,10 +388,14 @@ def main(argv=None):
         print(f"extraction: {args.netlist}: {error}", file=sys.stderr)
         return 1
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    args.output.write_text(write(netlist, devices, args.netlist, groups, series))
+    args.output.write_text(write(netlist, devices, args.netlist, groups, series, named))
     dummies = sum(1 for item in netlist.fingers if is_dummy(item))
     summary = (f"{len(netlist.fingers)} fingers ({dummies} dummies left out) merged into {len(devices)} devices, "
-               f"{sum(len(parts(device)) for device in devices)} parts")
+               f"{sum(1 if index in named else len(parts(device)) for index, device in enumerate(devices))} parts")
+    if args.schematic:
+        summary += f", {len(named)} named after the schematic"
+    if netlist.resistors:
+        summary += f"; {len(netlist.resistors)} resistors kept"
     if netlist.units:
         summary += f"; {len(netlist.units)} MIM units merged into {len(groups)} instances"
     if series:

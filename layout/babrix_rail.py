@@ -504,6 +504,8 @@ def build():
     drawing.label(top, "met3", "vss", tank_box.center().x - 1000, tank_box.top - 800, tank_box.center().x + 1000,
                   tank_box.top, along=(tank_box.left, tank_box.top - 800, tank_box.right, tank_box.top))
     drawing.label(top, "met3", "vdd", width - 1000, vdd_head[1], width, vdd_head[3])
+    for net, (x0, x1) in trunks.items():
+        drawing.label(top, "met2", net, x0, mid_y - 1000, x1, mid_y + 1000)
     sel_y = driver_y + frame["tracks"]["sel"]
     drawing.label(top, "met3", "sel", width - 1000, sel_y, width, sel_y + TRACK)
     return drawing, top

@@ -320,3 +320,88 @@ def test_missing_rc_netlist_fails(tmp_path, capsys):
     assert status == 1
     assert "can't read" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
+
+
+# poly resistors and schematic names
+
+RESISTOR = "X9 vdd drv vss sky130_fd_pr__res_high_po w=11.5 l=0.6\n"
+SCHEMATIC = """* rail switch
+.subckt babrix_core in_a out_a vdd vss
+xs_hi vdd in_a out_a vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4
+xs_lo out_a in_a vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
+.ends babrix_core
+"""
+
+
+def test_poly_resistor_is_kept_as_written(tmp_path):
+    source = tmp_path / "magic.spice"
+    source.write_text(netlist(finger_line(0, "out_a", "in_a", "vss") + RESISTOR))
+    output = tmp_path / "merged.spice"
+
+    assert extraction.main([str(source), str(output), "--nets", "out_a"]) == 0
+    assert RESISTOR.strip() in output.read_text().splitlines()
+
+
+def test_resistor_without_its_size_fails(tmp_path, capsys):
+    source = tmp_path / "magic.spice"
+    source.write_text(netlist(finger_line(0, "out_a", "in_a", "vss") + RESISTOR.replace(" l=0.6", "")))
+
+    assert extraction.main([str(source), str(tmp_path / "out.spice")]) == 1
+    assert "no l" in capsys.readouterr().err
+
+
+def test_devices_take_the_schematic_names_and_terminal_order(tmp_path):
+    # the pfet's fingers have their drain on out_a, while the schematic writes vdd first
+    fingers = [finger_line(i, "out_a", "in_a", "vdd", bulk="vdd", model=PFET, ad=1.0, as_=0.5, pd=6, ps=3) for i in range(4)]
+    fingers += [finger_line(4 + i, "vss", "in_a", "out_a", ad=0.2, as_=0.9, pd=1, ps=4) for i in range(3)]
+    source = tmp_path / "magic.spice"
+    source.write_text(netlist("".join(fingers)))
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC)
+    output = tmp_path / "merged.spice"
+
+    assert extraction.main([str(source), str(output), "--nets", "out_a", "--schematic", str(schematic)]) == 0
+    lines = {line.split()[0]: line for line in output.read_text().splitlines() if line.startswith("xs_")}
+    assert lines["xs_hi"].startswith("xs_hi vdd in_a out_a vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2 as=4 pd=12 ps=24")
+    assert lines["xs_lo"].startswith("xs_lo out_a in_a vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.7 as=0.6 pd=12 ps=3")
+
+
+def test_wide_named_device_is_written_whole(tmp_path):
+    source = tmp_path / "magic.spice"
+    source.write_text(netlist("".join(finger_line(i, "out_a", "in_a", "vdd", bulk="vdd", model=PFET) for i in range(400))))
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC)
+    output = tmp_path / "merged.spice"
+
+    assert extraction.main([str(source), str(output), "--nets", "out_a", "--schematic", str(schematic)]) == 0
+    text = output.read_text()
+    assert " w=2000 " in text and " nf=400 " in text
+    assert "xm" not in text
+
+
+def test_device_with_two_schematic_matches_keeps_its_merged_name(tmp_path):
+    twice = SCHEMATIC.replace("xs_lo out_a in_a vss vss sky130_fd_pr__nfet_01v8 w=15",
+                              "xs_lo out_a in_a vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3\n"
+                              "xs_more vss in_a out_a vss sky130_fd_pr__nfet_01v8 w=15")
+    source = tmp_path / "magic.spice"
+    source.write_text(netlist("".join(finger_line(i, "out_a", "in_a", "vss") for i in range(3))))
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(twice)
+    output = tmp_path / "merged.spice"
+
+    assert extraction.main([str(source), str(output), "--nets", "out_a", "--schematic", str(schematic)]) == 0
+    assert output.read_text().count("xm0_0 ") == 1
+    assert "xs_lo" not in output.read_text()
+
+
+@pytest.mark.parametrize(("text", "message"), [(None, "can't read"), ("* nothing\n", "no .subckt babrix_core")])
+def test_missing_schematic_fails(tmp_path, capsys, text, message):
+    source = tmp_path / "magic.spice"
+    source.write_text(netlist(finger_line(0, "out_a", "in_a", "vss")))
+    schematic = tmp_path / "schematic.spice"
+    if text is not None:
+        schematic.write_text(text)
+
+    assert extraction.main([str(source), str(tmp_path / "out.spice"), "--schematic", str(schematic)]) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "out.spice").exists()
