@@ -84,6 +84,10 @@ The drawn blocks' ports are pins along the whole spine or edge that the level ab
 | babrix_core | vss, vddpa_a, vddpa_b | met3, met4 and met5 spines stacked along the north edge |
 | babrix_core | vdd | met4 band over the driver rows, reaching the west edge |
 | babrix_decap | supply, vss | met4 and met5 planes over a met3 plane, to the array's south edge |
+| babrix_rail | rail | met5 over met4, along the whole south edge |
+| babrix_rail | vddpa, vddpa_lo | met4 plates over met3, vddpa along the west edge and vddpa_lo along the east edge of the switches |
+| babrix_rail | vss | met3 plane of the reservoir, along its north edge |
+| babrix_rail | vdd, sel | met3 at the east edge |
 
 ## Results
 
