@@ -11,10 +11,6 @@ rsel select sel 1k
 xrail sel rail vddpa vddpa_lo vdd 0 babrix_rail
 iload rail 0 dc 24m
 
-* klu: Magic's RC netlist holds 7,500 fingers and 230,000 resistors, and the default sparse solver
-* takes over 6 GB a run on it
-.options klu
-
 .control
 * no transient fallback, so a failed operating point ends the run
 optran 1 1 1 0 10u 0
