@@ -244,6 +244,15 @@ drain-source voltage through the package at ff_cold is 2.065 V, 15 mV under its 
 27.5 dB (`make rc`, 2026-12-22). The notes The drawn core, RC extraction of the core, The decoupling
 array, Supply loop inductance and Supply pins through a package give the details.
 
+![babrix_rail](doc/rail.png)
+
+babrix_rail (167.3 um by 345.4 um), one a branch, holds S_hi and S_lo side by side as 20 rows of 5 um
+fingers each over the rail band that faces the core, with the gate drivers and their reservoir of 40
+decoupling units north of them. signoff/babrix_rail.toml finds no DRC error and an LVS match and
+judges each switch's on-resistance on Magic's RC extraction, and signoff/babrix.toml simulates both
+switches from the merged C-only extraction. The note The drawn rail switch gives the floorplan, the
+straps and the figures.
+
 ## Studies outside CI
 
 | study | command | note |
