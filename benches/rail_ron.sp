@@ -5,40 +5,32 @@ vsup vdd 0 {vdd}
 vpa vddpa 0 {vddpa}
 vlo vddpa_lo 0 {vddpa_lo}
 
-* the select from a flip-flop's output resistance, and the branch's supply current out of the rail
+* the select from a flip-flop's output resistance, and the branch's peak supply current out of the rail
 vsel select 0 0
 rsel select sel 1k
 xrail sel rail vddpa vddpa_lo vdd 0 babrix_rail
-iload rail 0 dc 24m
+iload rail 0 dc 100m
 
 .control
 * no transient fallback, so a failed operating point ends the run
 optran 1 1 1 0 10u 0
 save v(rail) v(vddpa) v(vddpa_lo) v(vdd)
 
-* each switch at the branch's average current, then at its peak; the slope between them is r_on
-op
-let supply = v(vdd)
+* one operating point a switch; with no load the rail sits on the selected supply, so the drop over
+* the 100 mA step is r_on
+let supply = @vsup[dc]
 set select_high = $&supply
-let drop = v(vddpa) - v(rail)
-set hi_average = $&drop
-alter iload dc = 100m
 op
 let drop = v(vddpa) - v(rail)
 set hi_peak = $&drop
 
 alter vsel dc = $select_high
-alter iload dc = 24m
-op
-let drop = v(vddpa_lo) - v(rail)
-set lo_average = $&drop
-alter iload dc = 100m
 op
 let drop = v(vddpa_lo) - v(rail)
 set lo_peak = $&drop
 
-let r_on_hi_ohm = ($hi_peak - $hi_average)/76e-3
-let r_on_lo_ohm = ($lo_peak - $lo_average)/76e-3
+let r_on_hi_ohm = $hi_peak/100e-3
+let r_on_lo_ohm = $lo_peak/100e-3
 let drop_hi_peak_mv = 1e3*$hi_peak
 let drop_lo_peak_mv = 1e3*$lo_peak
 print r_on_hi_ohm r_on_lo_ohm drop_hi_peak_mv drop_lo_peak_mv
