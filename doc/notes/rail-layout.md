@@ -77,7 +77,7 @@ The rail_ron bench feeds the block from the corner's supplies, sets sel through 
 100 mA, the branch's peak current, out of the rail. Each switch's r_on is its drop from supply port to
 rail port over that current, since with no load the rail sits on the selected supply. The switch is
 turned on by its own gate driver from its reservoir. On the schematic the drop over 100 mA and the
-slope between 24 mA and 100 mA agree within 1 %. One operating point a switch keeps the run short,
+slope between 24 mA and 100 mA agree within 1.3 %. One operating point a switch keeps the run short,
 because ngspice takes about 5 minutes to read the RC netlist (7,500 fingers and 230,000 resistors)
 and several minutes for each operating point on it. The rows ron_hi (at most 0.3 ohm) and ron_lo (at most 0.5 ohm) of
 signoff/babrix_rail.toml judge it on Magic's RC extraction.
