@@ -84,6 +84,10 @@ The drawn blocks' ports are pins along the whole spine or edge that the level ab
 | babrix_core | vss, vddpa_a, vddpa_b | met3, met4 and met5 spines stacked along the north edge |
 | babrix_core | vdd | met4 band over the driver rows, reaching the west edge |
 | babrix_decap | supply, vss | met4 and met5 planes over a met3 plane, to the array's south edge |
+| babrix_rail | rail | met5 over met4, along the whole south edge |
+| babrix_rail | vddpa, vddpa_lo | met4 plates over met3, vddpa along the west edge and vddpa_lo along the east edge of the switches |
+| babrix_rail | vss | met3 plane of the reservoir, along its north edge |
+| babrix_rail | vdd, sel | met3 at the east edge |
 
 ## Results
 
@@ -244,6 +248,15 @@ drain-source voltage through the package at ff_cold is 2.065 V, 15 mV under its 
 0.41 dB of output power and 3.6 points of drain efficiency at 90 degrees and left the null at
 27.5 dB (`make rc`, 2026-12-22). The notes The drawn core, RC extraction of the core, The decoupling
 array, Supply loop inductance and Supply pins through a package give the details.
+
+![babrix_rail](doc/rail.png)
+
+babrix_rail (167.3 um by 345.4 um), one a branch, holds S_hi and S_lo side by side as 20 rows of 5 um
+fingers each over the rail band that faces the core, with the gate drivers and their reservoir of 40
+decoupling units north of them. signoff/babrix_rail.toml finds no DRC error and an LVS match and
+judges each switch's on-resistance on Magic's RC extraction, and signoff/babrix.toml simulates both
+switches from the merged C-only extraction. The note The drawn rail switch gives the floorplan, the
+straps and the figures.
 
 ## Studies outside CI
 
