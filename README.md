@@ -213,9 +213,12 @@ logic's floorplan, constraints and flow settings. The routed logic holds 46 cell
 
 ## Drawn blocks
 
-![babrix_core](doc/layout.png)
+| babrix_core | babrix_decap | babrix_rail |
+|---|---|---|
+| ![babrix_core](doc/layout.png) | ![babrix_decap](doc/decap.png) | ![babrix_rail](doc/rail.png) |
 
-babrix_core (188.8 um by 91.0 um, 17,184 um2) holds both branches' final drivers and output
+The three drawn blocks are shown side by side above, each at its own scale (the core is 188.8 um
+wide, an array 207.75 um and a rail switch 167.3 um). babrix_core (188.8 um by 91.0 um, 17,184 um2) holds both branches' final drivers and output
 inverters as four unit slices a branch in one row, ABBAABBA, with dummy columns at the ends and a
 guard ring around each device type. Each branch's rail runs on met3 over its pmos rows and on met4 over
 the nmos rows, over vss on met3, north to stacked spines; the outputs rise through via stacks on every
@@ -227,8 +230,6 @@ edge on vddpa and one its west edge on vdd. signoff/babrix_core.toml, signoff/ba
 signoff/babrix_decap.toml find no DRC error in the kit's KLayout deck or Magic's full rules and an LVS
 match, and the core's planted fault (a pmos row left out of the output rows) is caught by LVS. The
 pictures are made by scripts/layout_picture.py (`make picture`).
-
-![babrix_decap](doc/decap.png)
 
 | figure | value | budget | source |
 |---|---|---|---|
@@ -249,12 +250,11 @@ drain-source voltage through the package at ff_cold is 2.065 V, 15 mV under its 
 27.5 dB (`make rc`, 2026-12-22). The notes The drawn core, RC extraction of the core, The decoupling
 array, Supply loop inductance and Supply pins through a package give the details.
 
-![babrix_rail](doc/rail.png)
-
 babrix_rail (167.3 um by 345.4 um), one a branch, holds S_hi and S_lo side by side as 20 rows of 5 um
 fingers each over the rail band that faces the core, with the gate drivers and their reservoir of 40
 decoupling units north of them. signoff/babrix_rail.toml finds no DRC error and an LVS match and
-judges each switch's on-resistance on Magic's RC extraction, and signoff/babrix.toml simulates both
+judges each switch's on-resistance on Magic's RC extraction with the fingers merged and each port's
+series resistance lumped, and signoff/babrix.toml simulates both
 switches from the merged C-only extraction. The note The drawn rail switch gives the floorplan, the
 straps and the figures.
 

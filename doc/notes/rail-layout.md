@@ -74,15 +74,32 @@ layout of commit 4daf20c. The labels added since then change no shape.
 ## On-resistance
 
 The rail_ron bench feeds the block from the corner's supplies, sets sel through 1 kohm, and draws
-100 mA, the branch's peak current, out of the rail. Each switch's r_on is its drop from supply port to
-rail port over that current, since with no load the rail sits on the selected supply. The switch is
-turned on by its own gate driver from its reservoir. On the schematic the drop over 100 mA and the
-slope between 24 mA and 100 mA agree within 1.3 %. One operating point a switch keeps the run short,
-because ngspice takes about 5 minutes to read the RC netlist (7,500 fingers and 230,000 resistors)
-and several minutes for each operating point on it. The rows ron_hi (at most 0.3 ohm) and ron_lo (at most 0.5 ohm) of
-signoff/babrix_rail.toml judge it on Magic's RC extraction.
+100 mA, the branch's peak current, out of the rail. Each switch's r_on is its drop from supply port
+to rail port over that current, since with no load the rail sits on the selected supply. The switch
+is turned on by its own gate driver from its reservoir. On the schematic the drop over 100 mA and
+the slope between 24 mA and 100 mA agree within 1.3 %. ngspice takes about 5 minutes to read Magic's
+RC netlist (7,500 fingers and 230,000 resistors), and an operating point on it had not finished
+after 30 minutes with 6.4 GB in use, so the rows ron_hi (at most 0.3 ohm) and ron_lo (at most 0.5
+ohm) of signoff/babrix_rail.toml read the same RC extraction with the fingers merged and each port's
+series resistance (the table above) lumped in series, which `make extract` writes as
+build/rc/babrix_rail_lumped.spice.
 
-RESULTS_TABLE
+| corner | S_hi (ohm) | S_lo (ohm) |
+|---|---|---|
+| tt | 0.299 | 0.673 |
+| ss_hot | 0.345 | 0.884 |
+| ff_cold | 0.267 | 0.527 |
+
+These are from `signoff sim signoff/babrix_rail.toml rail_ron --corner tt,ss_hot,ff_cold` on the
+tree of commit 62d5193. Magic's full RC netlist, run once outside CI with the same deck (about 40
+minutes of CPU a corner, tree of commit 3ec3227), gave 0.316 and 0.715 ohm at tt and 0.362 and 0.928
+ohm at ss_hot, 0.02 to 0.04 ohm above the lumped netlist, which leaves out the spreading of the
+current along the straps inside the switch. S_hi meets its row at tt and ff_cold and misses it at ss_hot. S_lo misses at
+every corner, on the schematic too (0.533 ohm at tt and 0.740 ohm at ss_hot), because its gate
+drive is the low rail itself. The port straps hold about 0.13 ohm of each figure and don't shrink
+with the switch, so meeting both rows at ss_hot would take S_hi about 1.3 times and S_lo about twice
+as wide, and the rail's capacitance (below) would grow in proportion. Both rows stand on the pending
+list.
 
 ## The amplifier with the drawn rail
 
