@@ -109,6 +109,17 @@ def am_pm(spec, plan, path):
     finish(figure, axis, "AM-PM; lines: model, dots: transistors with the extracted core", path)
 
 
+def finish_spectrum(figure, axis, path):
+    for side in (-1, 1):
+        centre = side * modulation.CHANNEL_SPACING
+        axis.axvspan((centre - modulation.CHANNEL_BANDWIDTH / 2) / 1e6, (centre + modulation.CHANNEL_BANDWIDTH / 2) / 1e6, color="grey", alpha=0.1)
+    axis.set_xlim(-20, 20)
+    axis.set_ylim(-90, 5)
+    axis.set_xlabel("offset from the carrier (MHz)")
+    axis.set_ylabel("power density (dB, peak 0)")
+    finish(figure, axis, "16-QAM, 5 Msym/s, model at tt; shaded: adjacent channels", path)
+
+
 def qam_spectrum(spec, path):
     record = model_record(spec, "tt")
     output, _ = output_and_phase(record)
@@ -122,14 +133,7 @@ def qam_spectrum(spec, path):
         frequency, density = modulation.power_spectrum(signal)
         level = density / np.max(density)
         axis.plot(frequency / 1e6, 10 * np.log10(np.maximum(level, 1e-12)), linewidth=0.8, label=label)
-    for side in (-1, 1):
-        centre = side * modulation.CHANNEL_SPACING
-        axis.axvspan((centre - modulation.CHANNEL_BANDWIDTH / 2) / 1e6, (centre + modulation.CHANNEL_BANDWIDTH / 2) / 1e6, color="grey", alpha=0.1)
-    axis.set_xlim(-20, 20)
-    axis.set_ylim(-90, 5)
-    axis.set_xlabel("offset from the carrier (MHz)")
-    axis.set_ylabel("power density (dB, peak 0)")
-    finish(figure, axis, "16-QAM, 5 Msym/s, model at tt; shaded: adjacent channels", path)
+    finish_spectrum(figure, axis, path)
 
 
 def mode_record(spec):
@@ -193,14 +197,7 @@ def mode_spectrum(spec, path):
         frequency = np.array(traces[name]["frequency_hz"])
         density = np.array(traces[name]["density_db"])
         axis.plot(frequency / 1e6, density - np.max(density), color=colour, linestyle=style, linewidth=0.8, label=label)
-    for side in (-1, 1):
-        centre = side * modulation.CHANNEL_SPACING
-        axis.axvspan((centre - modulation.CHANNEL_BANDWIDTH / 2) / 1e6, (centre + modulation.CHANNEL_BANDWIDTH / 2) / 1e6, color="grey", alpha=0.1)
-    axis.set_xlim(-20, 20)
-    axis.set_ylim(-90, 5)
-    axis.set_xlabel("offset from the carrier (MHz)")
-    axis.set_ylabel("power density (dB, peak 0)")
-    finish(figure, axis, "16-QAM, 5 Msym/s, model at tt; shaded: adjacent channels", path)
+    finish_spectrum(figure, axis, path)
 
 
 def comparison(spec, plan):
