@@ -19,9 +19,10 @@ CLOCK_HZ = 40e6
 CLOCK_SAMPLES = round(FINE_RATE / CLOCK_HZ)
 
 # Clock edge to the rail's midpoint, fastest and slowest over the corners (amo_step's rail_delay_lo_ns
-# and rail_delay_hi_ns in the sign-off run of commit 4313a04). The baseband aligns the phases with the
-# middle of that range, so half the spread is left over at a corner.
-RAIL_DELAY_RANGE_S = (1.4e-9, 4.6e-9)
+# at ff_cold and rail_delay_hi_ns at ss_cold in the sign-off run of commit 62d5193, with the drawn rail
+# switches). The baseband aligns the phases with the middle of that range, so half the spread is left
+# over at a corner.
+RAIL_DELAY_RANGE_S = (1.73e-9, 6.01e-9)
 MISALIGNMENT_S = (RAIL_DELAY_RANGE_S[1] - RAIL_DELAY_RANGE_S[0]) / 2
 
 # the resampling filters' ripple must stay well under the EVM that the mode is judged on
