@@ -69,13 +69,19 @@ extract: layout
 	python3 -m babrix.extraction build/extracted/babrix_decap.spice build/merged/babrix_decap.spice \
 		--cell babrix_decap --nets supply --lump supply vss
 	python3 scripts/loop_inductance.py build/gds/babrix_core.gds build/gds/babrix_decap.gds --out build/loop/loop.spice
-	signoff extract extra/rail_conly.toml babrix_rail
-	python3 -m babrix.extraction build/extracted/babrix_rail.spice build/merged/babrix_rail.spice \
-		--cell babrix_rail --nets rail g_hi g_lo --schematic cells/babrix_rail.spice
+	$(MAKE) rail
 	signoff extract signoff/babrix_rail.toml babrix_rail
 	cp build/extracted/babrix_rail.spice build/rc/babrix_rail.spice
 	python3 -m babrix.extraction build/rc/babrix_rail.spice build/rc/babrix_rail_lumped.spice \
 		--cell babrix_rail --nets rail --lump rail vddpa vddpa_lo | tee build/rc/rail_straps.txt
+
+# the rail switch alone, drawn and extracted C-only with its fingers merged and named after the
+# schematic, which signoff/babrix.toml simulates
+rail:
+	python3 layout/babrix_rail.py build/gds/babrix_rail.gds
+	signoff extract extra/rail_conly.toml babrix_rail
+	python3 -m babrix.extraction build/extracted/babrix_rail.spice build/merged/babrix_rail.spice \
+		--cell babrix_rail --nets rail g_hi g_lo --schematic cells/babrix_rail.spice
 
 # the whole sign-off, every configuration in signoff/, side by side; each log is printed whole once
 # every run has ended, in the configurations' order

@@ -257,23 +257,26 @@ project that covers it, and every finding left unmet stands on the pending list 
        switch gates take 22 pC from vdd, a 70 to 150 mV dip that moves the output phase.
      - serious
      - No decoupling on the rail, the arriving gate ramped over about 5 ns, the switch drivers on a
-       200 pF reservoir fed from vdd through a resistor. The rail still holds 29.5 to 38.7 pF at tt,
+       195 pF reservoir fed from vdd through a resistor. The drawn rail holds 35.3 to 44.4 pF at tt,
        but the load drains it during the break before make and none returns into vddpa_lo. Through
-       the package the step of the supply currents itself moves the supplies by up to 6.2 % and
-       delays settling to 20.1 ns, against 2 % and 10 ns: open, on the pending list.
+       the package the step of the supply currents itself moves the supplies by 2.0 to 6.0 % and
+       delays settling to 12.6 to 26.2 ns over the corners, against 2 % and 10 ns: open, on the
+       pending list (sign-off run of commit 62d5193).
      - amo_step and package_step print every supply's dip and bump, the returned charge and the
-       output's amplitude and phase step; rail prints the rail's capacitance; amo_step at every
-       corner once
+       output's amplitude and phase step at every corner; rows package_step_vddpa_dip,
+       package_step_vddpa_lo_bump and package_step_vdd_dip; rail prints the rail's capacitance
    * - 26
      - Alignment in whole clocks leaves up to 12.5 ns of error against a 10 ns window.
      - A late hi/lo step at 1.5 times one branch's amplitude gives a 22 % error vector for up to
        12.5 ns.
      - serious
      - delay[2:0] aligns the selects in whole clocks and the baseband aligns the rest. The delay from
-       the launching clock edge to the rail's midpoint is printed: 1.6 ns to vddpa_lo and 3.5 ns back
-       at tt, 1.4 to 4.6 ns over the corners. The model's EVM with that spread comes with the model of
-       the mode, on the pending list.
-     - amo_step rail_delay_lo_ns and rail_delay_hi_ns at every corner
+       the launching clock edge to the rail's midpoint is printed: 1.97 ns to vddpa_lo and 4.35 ns
+       back at tt, 1.73 to 6.01 ns over the corners with the drawn switches (sign-off run of commit
+       62d5193), and stated in the datasheet. The model runs the 16-QAM signal with half that spread,
+       2.14 ns, as residual misalignment either way: 0.30 % EVM after predistortion at tt.
+     - amo_step rail_delay_lo_ns and rail_delay_hi_ns at every corner; model evm_amo_pct, row
+       amo_evm
    * - 27
      - The shoot-through budget can't be met as first written.
      - The switches' junctions (about 2.3 pF each) pass about 1.4 pC per 0.6 V step with no overlap
@@ -281,7 +284,7 @@ project that covers it, and every finding left unmet stands on the pending list 
      - minor
      - Only the charge through both switches while both gates are beyond their thresholds is
        budgeted: 0 pC at every corner, because a gate falls only after the other has passed about 1.0 V.
-     - amo_step shoot_through_pc; project row amo_shoot_through at tt
+     - amo_step shoot_through_pc; project row amo_shoot_through at every corner
    * - 28
      - The lag that makes the null is centred on the C-only netlist, not on the one closest to the
        drawing.

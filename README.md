@@ -171,45 +171,52 @@ amplitude is built at a smaller outphasing angle on the lower rail, and the swit
 the square of the rail. A switch is two pmos devices (S_hi 20 mm from vddpa, S_lo 14 mm from
 vddpa_lo) with drivers that open the departing switch before the arriving one closes and ramp the
 arriving gate over about 5 ns, from their own reservoir fed from vdd. A third decoupling array holds
-vddpa_lo. The logic acts in the sign-off's step benches through ngspice's d_cosim bridge to Icarus,
-with real edges out of its bridges. With both selects at 0 the amplifier is the plain outphasing one,
-and every row above is taken so.
+vddpa_lo. The logic acts in the sign-off's step and burst benches through ngspice's d_cosim bridge
+to Icarus, with real edges out of its bridges. With both selects at 0 the amplifier is the plain
+outphasing one, and every row above is taken so. The datasheet's section Supply switching mode gives
+the pins, timing, second supply, curves and every row at every corner.
 
-The figures below are at tt, unless a row names other corners, from the sign-off run of commit
-4313a04, with the rail switches as schematics and the core from its C-only extraction, the mode's
-first transistor design. Those that the sign-off does not run (through the package, one rail alone,
-the rails' capacitance) come from `make transitions` on the same tree. The logic's flow rows come
-from `signoff sim signoff/babrix.toml amo_flow` on the tree of commit 81d9bf5. The mode's other
-corners, its drawn switches and its model come next, and the pending list holds what is open.
+The figures below come from the sign-off run of commit 62d5193, with both rail switches from their
+C-only extraction and the core from its own, except the model's, which come from `signoff sim
+signoff/babrix.toml model --corner tt` on the tree of commit 4739426, the rail switches' on-resistance,
+from signoff/babrix_rail.toml on its lumped RC extraction in the same run, and the other branch's
+move, from `make transitions` on the tree of commit 4313a04, where the switches were schematics. The
+logic's flow figures come from its amo_flow bench in the same run. A cell left empty is not run at
+that corner.
 
-| figure | limit | value | status |
-|---|---|---|---|
-| output at 90 deg after both rails move to vddpa_lo, relative to before (dB) | -5 to -3 | -4.06 | met |
-| the same at ss_hot, ss_cold and ff_cold (dB) | -5 to -3 | -4.22, -12.22, -3.83 | missed at ss_cold |
-| drain efficiency at 90 deg, both rails low, on vddpa and vddpa_lo power (%), project row | at least 60 | 65.2 | met |
-| drain efficiency at phi_c, both low, A high and B low, A low and B high (%) | | 42.1, 50.1, 35.1 | printed |
-| output power over the first clock after the move to vddpa_lo and back (dBm), project rows | at least 12, 16 | 13.49, 16.94 | met |
-| drain efficiency over the same clocks (%), project rows | at least 55 | 71.1, 59.2 | met |
-| settling within 0.1 dB after the selects move, to vddpa_lo and back (ns), project rows | at most 10 | 5.6, 5.5 | met |
-| charge through both switches while both conduct (pC), project row | at most 1 | 0 | met |
-| clock edge to the rail's midpoint, to vddpa_lo and back (ns) | | 1.6, 3.5 | printed |
-| output phase step at the move to vddpa_lo (deg) | | -4.1 | printed |
-| supply moves through the package, vddpa, vddpa_lo, vdd (%) | at most 2 | 6.2, 5.3, 4.0 | missed, pending |
-| settling through the package (ns) | at most 10 | 20.1, 12.8 | missed, pending |
-| the other branch's move when one rail switches (dB) | at most 0.2 | 0.35 | missed, pending |
-| rail capacitance with S_hi on, with S_lo on (pF) | about 15 | 38.7, 29.5 | missed, pending |
-| the logic through the stock OpenROAD flow: routing, antenna and final DRC violations | at most 0 | 0 | met |
-| the logic's worst setup slack at the slow and fast corners, 5 % derate (ns) | at least 0 | 3.534, 4.401 | met |
-| the logic's worst hold slack at the slow and fast corners, 5 % derate (ns) | at least 0 | 0.610, 0.170 | met |
+| figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| output at 90 deg after both rails move to vddpa_lo, relative to before (dB) | -5 to -3 | -4.06 | -4.22 | -12.22 | -3.83 |
+| drain efficiency at 90 deg, both rails low, on vddpa and vddpa_lo power (%) | at least 60 | 65.2 | 60.6 | 24.1 | 65.6 |
+| first clock after the move to vddpa_lo and back, against the settled level (dB) | -1.5 to 1.5 | -0.25, -0.97 | -0.54, -1.41 | 1.68, -2.09 | 0.12, -0.60 |
+| drain efficiency over the same clocks (%) | at least 55 | 69.4, 57.6 | 63.6, 51.8 | 39.0, 50.6 | 74.2, 58.7 |
+| settling within 0.1 dB after the selects move, to vddpa_lo and back (ns) | at most 10 | 7.2, 6.6 | 10.7, 8.9 | 20.7, 8.9 | 4.5, 5.2 |
+| charge through both switches while both conduct (pC) | at most 1 | 0 | 0 | 0 | 0 |
+| clock edge to the rail's midpoint, to vddpa_lo and back (ns) |  | 1.97, 4.35 | 2.32, 5.82 | 2.15, 6.01 | 1.73, 3.17 |
+| supply moves of a transition through the package, vddpa, vddpa_lo, vdd (%) | at most 2 | 6.0, 5.7, 3.7 | 5.1, 5.5, 2.4 | 4.2, 4.1, 2.0 | 5.3, 5.6, 4.5 |
+| output power over the first clock on vddpa_lo and back (dBm) | at least 12, 16 at tt | 13.36, 16.70 | | | |
+| null with both rails low, nominal and worst of 20 mismatch samples (dB) | at least 25 | 27.63, 24.39 | | | |
+| average drain efficiency over 16-QAM, plain and in the mode, model (%) | at least 55 in the mode | 43.9, 55.4 | | | |
+| EVM after predistortion, plain and in the mode, model (%) | at most 3 | 0.0007, 0.30 | | | |
+| model against transistors, worst level combination (dB) | at most 0.5 | 0.22 | | | |
+| 16-QAM burst of 16 points on transistors, EVM plain and in the mode (%) | at most 3 in the mode | 0.22, 0.99 | | | |
+| the same, drain efficiency plain and in the mode (%) | | 58.9, 65.9 | | | |
+| rail switch on-resistance with its straps, S_hi and S_lo (ohm) | at most 0.3, 0.5 | 0.299, 0.673 | 0.345, 0.884 | | 0.267, 0.527 |
+| the other branch's move when one rail switches (dB), `make transitions` | at most 0.2 | 0.35 | | | |
+| the logic through the stock OpenROAD flow: routing, antenna and final DRC violations | at most 0 | 0 | | | |
+| the logic's worst setup and hold slack at the slow and fast corners, 5 % derate (ns) | at least 0 | setup 3.53, 4.40; hold 0.61, 0.17 | | | |
 
-The logic's self-checking bench in Icarus (amo_logic) drives seeded random levels at every delay,
-toggles amo_en and asserts reset between clock edges, against an independent cycle model: 0
-mismatches and 0 unknown outputs in 4,966 checks, and its planted fault (the selects taken one stage
-early in the delay line) is caught. The note Supply switching mode gives the design and its
-failures: the lag re-centred behind the switches, S_hi widened for the drain voltage through the
-package at ff_cold, and the low rail too low for the output pmos at ss_cold. It also gives the
-logic's floorplan, constraints and flow settings. The routed logic holds 46 cells in 811 um2, and
-`make flow` runs the flow alone into build/flow.
+At ss_cold the slow output pmos, whose gate swings from 0 V, has too little drive above a 1.08 V
+rail, and the mode fails there (three attempts recorded). The rows that miss stand on the pending
+list with their figures. The logic's self-checking bench in Icarus (amo_logic) drives seeded random
+levels at every delay, toggles amo_en and asserts reset between clock edges, against an independent
+cycle model: 0 mismatches and 0 unknown outputs in 4,966 checks, and its planted fault (the selects
+taken one stage early in the delay line) is caught. A second planted fault, branch B's rail switch wired to sel_a, makes
+the mixed combinations' transistor runs disagree with the model, which the row amo_model_levels
+catches. The notes
+Supply switching mode, The behavioural model and The drawn rail switch give the design, the
+model's equations and the layout. The routed logic holds 46 cells in 811 um2, and `make flow` runs
+the flow alone into build/flow.
 
 ## Drawn blocks
 

@@ -30,7 +30,7 @@ amplitude goes as sin(phi) and drain efficiency stays high down to the compensat
 | taper (babrix_taper) | four inverters at a fan-out near 4 |
 | lag (babrix_lag) | buffer into the core, with a gate load on branch A's input that delays branch A so that the output cancels at phi = 0 |
 | babrix_core | both branches' split final drivers and CMOS output inverters (2.4 mm PMOS and 0.88 mm NMOS a branch), drawn as one row of eight unit slices, ABBAABBA, with each branch's output PMOS on its own rail (vddpa_a, vddpa_b), which its rail switch joins to vddpa or vddpa_lo |
-| babrix_rail | one branch's rail switch: a 20 mm PMOS from vddpa and a 14 mm PMOS from vddpa_lo, with break-before-make drivers that ramp the arriving gate over about 5 ns, on a 200 pF reservoir fed from vdd (schematic, not drawn yet) |
+| babrix_rail | one branch's rail switch: a 20 mm PMOS from vddpa and a 14 mm PMOS from vddpa_lo, with break-before-make drivers that ramp the arriving gate over about 5 ns, on a 195 pF reservoir fed from vdd, drawn as one 167.3 um by 345.4 um block a branch |
 | babrix_decap | on-die decoupling of MOS capacitance (nfet_01v8) under MIM capacitors, 345 pF and 0.14 ohm at tt, one array between vddpa and vss abutting the core's north edge and one between vdd and vss abutting its west edge, and a third between vddpa_lo and vss (not placed yet) |
 | babrix_net | path A is a series resonator (0.5 nH, 62 pF) and L_M (7.07 nH), path B is 0.5 nH and C_B (4.13 pF), and every inductor is a lumped model with Q = 14, outside the drawn blocks |
 
@@ -141,7 +141,12 @@ bond wires) the excursion at ss_hot fell from 0.099 to 0.093 V, but the drain-so
 ff_cold rose from 2.065 to 2.079 V, and with 0.25 nH the figures were 0.089 V and 2.071 V (`make
 package` on commit 9c5ad82, 2026-12-22, C-only netlist); the study has not been repeated with the
 rail switches, which add about 11 mV to that voltage. Every row holds with each of these wires; a package with another vss path should be
-simulated with its own wires before the margin of the drain-source voltage is relied on.
+simulated with its own wires before the margin of the drain-source voltage is relied on. With the drawn
+rail switches the package peak bench solves at reltol 1e-4, because the default tolerance stopped at
+ff_cold in its first steps; the largest drain-source voltage there reads 2.076 V, and 2.074 to
+2.081 V with other solver settings (gmin 1e-10, or a 1 Tohm shunt on every node, at the default
+tolerance), so its 4 mV of margin to the 2.08 V row lies within the solver's spread (runs of the
+package peak bench at ff_cold: the netlist of the sign-off run of commit 62d5193 for the other settings, the tree of commit 4739426 for reltol 1e-4).
 
 ## Electrical characteristics
 
@@ -159,8 +164,11 @@ array alone at tt, ss_hot and ss_cold, the corners of their own configurations.
 Every figure of this datasheet without another run named comes from the sign-off run of commit
 4313a04 on 2026-12-22, with both rail switches in place and both selects at 0, which is `signoff run` on signoff/babrix.toml, signoff/babrix_core.toml,
 signoff/babrix_core_rc.toml and signoff/babrix_decap.toml in `.ci/run` on a fresh clone of that
-commit, and every lumped figure from `make lumped` on the same tree. The source column says what made
-each figure:
+commit, and every lumped figure from `make lumped` on the same tree. The sign-off run of commit
+62d5193, with both rail switches drawn and simulated from their C-only extraction, repeats every
+extracted figure of plain outphasing within 0.2 %, and the package peak bench on the tree of commit
+4739426, which solves at a tighter tolerance, repeats its rows within 6 mV and 0.01 dB. The source
+column says what made each figure:
 - extracted figures simulate the whole amplifier in ngspice with the drawn core from its C-only
   extraction (parallel fingers merged), the decoupling arrays from their RC extraction (parallel
   devices merged and each port's series resistance lumped), and the other blocks as schematics. The
@@ -337,6 +345,190 @@ the smallest amplitude to about 23 dB below the peak at the capacitance corners 
 typical on the C-only netlist, where the model that builds the table reads 40.7 dB and the
 transistors 44.0 dB; on the lumped netlist the floor is 28.1 dB at typical and 19.9 dB at ss_cold.
 
+## Supply switching mode
+
+In the supply switching mode each branch's output PMOS takes its rail from vddpa or from vddpa_lo,
+chosen clock by clock, so that a symbol of low amplitude is built at a smaller outphasing angle on
+the lower rail (Godoy et al., "A 2.5-GHz Asymmetric Multilevel Outphasing Power Amplifier in 65-nm
+CMOS", sections II and III). The baseband chooses one of four level combinations (hi/hi, lo/lo,
+hi/lo, lo/hi, branch A first), adjacent levels only, and takes both phases from one lookup table per
+combination. The selects come from babrix_amo, which is delivered as synthesisable logic and routed
+by the kit's stock OpenROAD flow. With both selects at 0 the amplifier is the plain outphasing one of
+the sections above. The figures of this section come from the sign-off run of commit 62d5193
+(`signoff run signoff/babrix.toml`, with both rail switches from their C-only extraction), unless a
+row names another run.
+
+### Logic pins and timing
+
+| pin | direction | description |
+|---|---|---|
+| clk | input | the baseband's sample clock, 40 MHz |
+| rst_n | input | asserted low at once, released through two flip-flops; both selects are 0 in reset |
+| amo_en | input | 1 enables the mode; at 0 both selects hold 0, the high rail |
+| level_a, level_b | input | each branch's rail for the sample, 1 for vddpa_lo, sampled on the rising edge of clk |
+| delay[2:0] | input | alignment of the selects with the phase path, in whole clocks |
+| sel_a, sel_b | output | straight from flip-flops: a level sampled at edge n appears after edge n + 1 + delay |
+
+amo_en passes one flip-flop and is not delayed with the levels, so it should change while the
+baseband is idle. The selects drive the top cell's sel_a and sel_b, which swing from vss to vdd.
+
+| timing | tt | ss_hot | ss_cold | ff_cold | unit | source |
+|---|---|---|---|---|---|---|
+| clock edge to the rail's midpoint, move to vddpa_lo | 1.97 | 2.32 | 2.15 | 1.73 | ns | extracted |
+| clock edge to the rail's midpoint, move back to vddpa | 4.35 | 5.82 | 6.01 | 3.17 | ns | extracted |
+| output within 0.1 dB of its settled level after a select edge, to vddpa_lo | 7.23 | 10.71 | 20.66 | 4.48 | ns | extracted |
+| the same, back to vddpa | 6.56 | 8.87 | 8.95 | 5.22 | ns | extracted |
+
+These delays include the logic's bridge and clock to output as the amo_step bench drives them, the
+gate drivers' non-overlap and the arriving switch's ramp. The spread of the select-to-rail delay over
+the corners (1.73 to 6.01 ns) is misalignment that delay[2:0] can't remove; the baseband should align the
+phases with the middle of that spread, and the model counts the remaining half as residual
+misalignment in its EVM.
+
+The logic routed by the stock flow (sky130hd, `make flow`) holds 46 cells in 811 um2 on a 60 um by
+60 um die, with 0 routing, antenna and DRC violations. Timed one Liberty corner at a time with a 5 %
+derate, the worst setup slack is 3.53 ns at the slow corner (ss, -40 C, 1.60 V) and 4.40 ns at the
+fast one (ff, -40 C, 1.95 V), and the worst hold slack 0.61 ns and 0.17 ns (amo_flow in the same
+run).
+
+### The second supply
+
+vddpa_lo must hold 2/3 of vddpa (1.20 V at 1.80 V) from a regulator that tracks vddpa. With both
+rails on it at 90 degrees it supplies, averaged over 10 cycles, 29.3 mA at tt, 23.1 mA at ss_hot,
+11.0 mA at ss_cold and 31.1 mA at ff_cold (amo_levels). With ideal supplies no charge returns into
+vddpa_lo at a move to it (returned_charge_pc, 0 pC at every corner), because the load drains the rail
+while it floats between its switches, so the regulator need not sink current. Through the package of
+the package benches (1 nH and 0.1 ohm in each bond wire) a move rings the bond wires against the
+on-die arrays near 270 MHz, and the die's supplies move by more than the 2 % budget:
+
+| supply move through the package during a move | tt | ss_hot | ss_cold | ff_cold | limit | unit |
+|---|---|---|---|---|---|---|
+| vddpa, largest fall | 6.02 | 5.13 | 4.19 | 5.29 | 2 | % |
+| vddpa_lo, largest rise | 5.68 | 5.49 | 4.07 | 5.55 | 2 | % |
+| vdd, largest fall | 3.72 | 2.44 | 2.02 | 4.46 | 2 | % |
+| output within 0.1 dB after the move to vddpa_lo, back | 14.4, 13.4 | 14.0, 14.1 | 26.2, 15.6 | 16.0, 12.6 | | ns |
+
+These are from the package_step bench of the same run, each supply against the die's vss. The
+regulator sees the same ringing through its bond wire. A board that keeps vddpa_lo within 2 % needs
+its own decoupling close to the pin and a lower bond-wire inductance; the IP's arrays alone don't
+hold the budget (see Out-of-reach rows and open items).
+
+### Efficiency in both modes
+
+![drain efficiency against output power in both modes](plots/mode_efficiency.png)
+
+The model at tt takes each branch on each rail level from its own block runs at the corner (the
+drains at vddpa and at vddpa_lo, the rail switches' resistance, the rail's capacitance and the
+drivers' charge) and runs the 5 Msym/s 16-QAM signal through both modes. Its thresholds are chosen as
+the AMO paper chooses them, by the least mean supply power over the signal's amplitude distribution
+(shaded): lo/lo below 0.638 of hi/hi's peak amplitude, hi/lo (branch A high) up to 0.813, hi/hi above.
+
+| 16-QAM, 5 Msym/s, 6.1 dB PAPR, model at tt (`signoff sim signoff/babrix.toml model --corner tt`, tree of commit 4739426) | plain outphasing | supply switching mode | limit | unit |
+|---|---|---|---|---|
+| average drain efficiency, rail moves counted | 43.9 | 55.4 | at least 55 in the mode | % |
+| the same without the rail moves' energy | | 56.1 | | % |
+| rail moves, both branches, and their power | | 3.13, 0.32 | | per us, mW |
+| EVM after predistortion | 0.0007 | 0.30 | at most 3 | % |
+| ACPR after predistortion | -51.9 | -46.1 | | dBc |
+| EVM, ACPR before predistortion | 0.94, -44.2 | 2.66, -35.2 | | %, dBc |
+
+The mode's EVM counts the rails' measured moves and half the corners' spread of the select-to-rail
+delay as misalignment. The model reads drain efficiency up to about 7 points low on a rail at
+vddpa_lo, so the mode's average is a lower bound. The model of the mode is run at tt alone.
+
+### Level combinations
+
+![AM-AM and AM-PM of the four level combinations](plots/mode_combinations.png)
+
+| combination, phi | tt | ss_hot | ss_cold | ff_cold | unit |
+|---|---|---|---|---|---|
+| hi/hi, 90 deg: output power | 17.67 | 16.01 | 16.79 | 18.13 | dBm |
+| hi/hi, phi_c: output power | 10.15 | 8.18 | 8.93 | 11.06 | dBm |
+| lo/lo, 90 deg: output power | 13.61 | 11.79 | 4.57 | 14.30 | dBm |
+| lo/lo, 90 deg: drain efficiency | 65.2 | 60.6 | 24.1 | 65.6 | % |
+| lo/lo, phi_c: output power | 6.65 | 4.91 | 5.36 | 7.53 | dBm |
+| lo/lo, phi_c: drain efficiency | 42.1 | 38.0 | 46.9 | 42.1 | % |
+| hi/lo, 90 deg: output power | 15.76 | 14.16 | 10.38 | 16.50 | dBm |
+| hi/lo, 90 deg: drain efficiency | 66.9 | 64.3 | 46.8 | 66.8 | % |
+| hi/lo, phi_c: output power | 9.75 | 8.56 | 8.85 | 10.89 | dBm |
+| hi/lo, phi_c: drain efficiency | 50.1 | 50.2 | 58.5 | 49.2 | % |
+| lo/hi, 90 deg: output power | 15.78 | 13.85 | 10.13 | 16.24 | dBm |
+| lo/hi, 90 deg: drain efficiency | 64.5 | 59.1 | 31.5 | 63.8 | % |
+| lo/hi, phi_c: output power | 8.52 | 5.56 | 5.91 | 9.08 | dBm |
+| lo/hi, phi_c: drain efficiency | 35.1 | 25.6 | 26.1 | 33.6 | % |
+
+These are the amo_levels bench at each corner, on the power of vddpa and vddpa_lo; hi/hi is the peak
+and phic benches of plain outphasing. The model's output power agrees with these runs at tt within
+0.22 dB (levels_error_db, at most 0.5). At phi_c the order matters: with branch A high the
+combination delivers more and more efficiently, because branch B, which carries C_B, then runs on the
+lower rail. At ss_cold the output PMOS has too little gate drive above a 1.08 V rail (see below).
+
+### Spectrum
+
+![16-QAM spectrum in both modes before and after predistortion](plots/mode_spectrum.png)
+
+Predistortion from the four tables removes the combinations' AM-AM and AM-PM, and what remains in
+the mode is the spectrum of the rails' moves, which the tables can't follow within a move.
+
+### 16-QAM burst on transistors
+
+The amo_burst bench builds the model at tt, then runs the whole amplifier with the logic acting
+through ngspice's d_cosim bridge to Icarus, in each mode, with the 16 points of 16-QAM sent once each,
+one a 25 ns clock, the phases from that run's own tables and the levels through babrix_amo.
+
+| burst of 16 points at tt | plain outphasing | supply switching mode | limit | unit |
+|---|---|---|---|---|
+| EVM, transistors | B0.0007 | B0.30 | at most 3 in the mode | % |
+| transistors against the model, rms | 0.22 | 0.99 | at most 3 in the mode | % |
+| drain efficiency over the burst, transistors | B43.9 | B55.4 | | % |
+| the same, model | 57.8 | 59.0 | | % |
+
+### Rows of the mode at every corner
+
+| row | tt | ss_hot | ss_cold | ff_cold | limit | unit |
+|---|---|---|---|---|---|---|
+| output at 90 deg after both rails move to vddpa_lo, relative to before (amo_step, locked) | -4.06 | -4.22 | -12.22 | -3.83 | -5 to -3 | dB |
+| drain efficiency at 90 deg, both rails on vddpa_lo (amo_de_lolo) | 65.2 | 60.6 | 24.1 | 65.6 | at least 60 | % |
+| first clock after the move to vddpa_lo, against its settled level (amo_first_clock_lo) | -0.25 | -0.54 | 1.68 | 0.12 | -1.5 to 1.5 | dB |
+| first clock after the move back, against its settled level (amo_first_clock_hi) | -0.97 | -1.41 | -2.09 | -0.60 | -1.5 to 1.5 | dB |
+| output power over the first clock on vddpa_lo (amo_step_pout_lo, judged at tt) | 13.36 | 11.25 | 6.24 | 14.42 | at least 12 at tt | dBm |
+| output power over the first clock back on vddpa (amo_step_pout_hi, judged at tt) | 16.70 | 14.60 | 14.70 | 17.53 | at least 16 at tt | dBm |
+| drain efficiency over the first clock on vddpa_lo (amo_step_de_lo) | 69.4 | 63.6 | 39.0 | 74.2 | at least 55 | % |
+| drain efficiency over the first clock back on vddpa (amo_step_de_hi) | 57.6 | 51.8 | 50.6 | 58.7 | at least 55 | % |
+| settling within 0.1 dB, move to vddpa_lo (amo_settle_lo) | 7.23 | 10.71 | 20.66 | 4.48 | at most 10 | ns |
+| settling within 0.1 dB, move back (amo_settle_hi) | 6.56 | 8.87 | 8.95 | 5.22 | at most 10 | ns |
+| charge through both switches while both conduct (amo_shoot_through) | 0 | 0 | 0 | 0 | at most 1 | pC |
+| output phase step at the move to vddpa_lo | -4.1 | -5.7 | 1.0 | -3.6 |  | deg |
+| largest fall of vddpa on the die through the package (package_step_vddpa_dip) | 6.02 | 5.13 | 4.19 | 5.29 | at most 2 | % |
+| largest rise of vddpa_lo on the die through the package (package_step_vddpa_lo_bump) | 5.68 | 5.49 | 4.07 | 5.55 | at most 2 | % |
+| largest fall of vdd on the die through the package (package_step_vdd_dip) | 3.72 | 2.44 | 2.02 | 4.46 | at most 2 | % |
+| null with both rails on vddpa_lo, nominal (null_lo_typ) | 27.63 | | | | at least 25 at tt | dB |
+| the same, worst of 20 mismatch samples at tt (null_lo_mismatch) | 24.39 | | | | at least 25 | dB |
+| model against transistors, worst combination (amo_model_levels) | 0.22 | | | | at most 0.5 at tt | dB |
+| average drain efficiency over 16-QAM in the mode, model (amo_de_avg, tree of commit 4739426) | 55.4 | | | | at least 55 at tt | % |
+| EVM after predistortion in the mode, model (amo_evm, tree of commit 4739426) | 0.30 | | | | at most 3 at tt | % |
+| EVM of the burst on transistors in the mode (amo_burst_evm) | 0.99 | | | | at most 3 at tt | % |
+| burst, transistors against the model (amo_burst_model) | 0.99 | | | | at most 3 at tt | % |
+
+Each is from the sign-off run of commit 62d5193: amo_step, amo_levels, null_lo and package_step at each
+corner, the model and amo_burst at tt. The step at ss_cold misses its locked row: at -40 C the slow
+output PMOS's threshold lies within about 0.15 V of the 1.08 V rail, and its saturation current
+falls to about a twelfth of that at 1.62 V, so the mode can't be used at the cold slow corner with
+this core (three attempts recorded, the note Supply switching mode).
+
+### Rail switches
+
+| figure | tt | ss_hot | ff_cold | limit | unit | source |
+|---|---|---|---|---|---|---|
+| S_hi on-resistance, vddpa to the rail, with its straps | 0.299 | 0.345 | 0.267 | at most 0.3 | ohm | extracted, RC lumped |
+| S_lo on-resistance, vddpa_lo to the rail, with its straps | 0.673 | 0.884 | 0.527 | at most 0.5 | ohm | extracted, RC lumped |
+| rail capacitance, S_hi on and S_lo on | 44.4, 35.3 | | | about 15 | pF | extracted |
+
+The on-resistances are signoff/babrix_rail.toml's rows in the same commit's sign-off, on the rail
+switch's RC extraction with the fingers merged and each port's series resistance lumped; Magic's
+full RC netlist reads 0.02 to 0.04 ohm more (the note The drawn rail switch). The rail capacitance is
+the rail bench at tt on the tree of commit 5085777.
+
 ## Out-of-reach rows and open items
 
 | row | limit | best figure | reason |
@@ -349,14 +541,20 @@ transistors 44.0 dB; on the lumped netlist the floor is 28.1 dB at typical and 1
 | wiring capacitance on out_a and out_b (architecture budget) | 0.3 pF each | 0.81 and 0.83 pF | about 475 fF of out_a's lies between out_a and its rail (layout of commit 13dd96d), mostly the coupling between the PMOS fingers' source and drain strips and of the output plate over the rail |
 | null floors on the lumped netlist (project rows) | 23.2, 22.6 and 23.0 dB | 22.30, 19.85 and 22.77 dB at ss_hot, ss_cold and ff_cold | the lag set on the C-only netlist leaves -6.9 ps of skew at ss_cold on the lumped one; a longer lag costs drain efficiency at phi_c at ss_hot (three attempts recorded) |
 | null in 20 mismatch samples on the lumped netlist | at least 25 dB | 24.56 dB, one sample under | the same lag; the C-only row that the sign-off judges is met at 29.4 dB |
-| output at 90 deg after both rails move to vddpa_lo, at every corner (amo_step) | -5 to -3 dB | -12.22 dB at ss_cold (-4.06, -4.22 and -3.83 dB at tt, ss_hot and ff_cold) | at -40 C with slow devices the output PMOS has too little gate drive above a 1.08 V rail |
-| the supply switching mode's transitions through the package (architecture budgets) | 2 % on each supply, 10 ns to settle | up to 6.2 % and 20.1 ns at tt (`make transitions`) | the step of the supply currents rings the bond wires against the arrays |
+| output at 90 deg after both rails move to vddpa_lo, at every corner (amo_step) | -5 to -3 dB | -12.22 dB at ss_cold (-4.06, -4.22 and -3.83 dB at tt, ss_hot and ff_cold) | at -40 C the slow output PMOS's threshold lies within about 0.15 V of the 1.08 V rail; a PMOS twice as wide gave -9.23 dB (three attempts recorded) |
+| the mode's project rows at ss_cold (amo_de_lolo, amo_first_clock_lo and _hi, amo_step_de_lo, amo_settle_lo) | see Rows of the mode at every corner | 24.1 %, +1.68 dB, -2.09 dB, 39.0 %, 20.66 ns | the same cause as amo_step |
+| efficiency over the first clock back on vddpa at the slow corners (amo_step_de_hi) | at least 55 % | 51.8 % at ss_hot, 50.6 % at ss_cold | the clock holds the 5.8 to 6.0 ns to the rail's midpoint, in which the output runs low |
+| settling after the move to vddpa_lo at ss_hot (amo_settle_lo) | at most 10 ns | 10.71 ns | the drawn rail's and gates' wiring capacitance slows the move (8.28 ns with the schematic switches) |
+| null with both rails on vddpa_lo in 20 mismatch samples (null_lo_mismatch) | at least 25 dB | 24.39 dB, two samples under | the lag is set for the null on vddpa and leaves 1.7 ps of skew on vddpa_lo |
+| supply moves of a transition through the package (package_step rows) | 2 % | vddpa 4.2 to 6.0 %, vddpa_lo 4.1 to 5.7 %, vdd 2.0 to 4.5 % over the corners; the output settles in 12.6 to 26.2 ns against the architecture's 10 ns | the step of the supply currents rings each bond wire against its array near 270 MHz |
 | the other branch's move when one rail switches (architecture budget) | 0.2 dB | 0.35 dB at tt (`make transitions`) | through the combiner while the switched rail floats between its switches |
-| rail capacitance (architecture budget) | about 15 pF | 29.5 to 38.7 pF at tt (`make transitions`) | the gate overlap and junctions of switches sized like straps |
+| rail capacitance (architecture budget) | about 15 pF | 44.4 and 35.3 pF at tt with the drawn switches | the gate overlap and junctions of switches sized like straps, and 8.3 pF of the drawn rail's wiring |
+| rail switch on-resistance with its straps (babrix_rail rows) | 0.3 ohm for S_hi, 0.5 ohm for S_lo | S_hi 0.345 ohm at ss_hot, S_lo 0.527 to 0.884 ohm at every corner | S_lo's gate drive is the low rail itself; meeting both needs S_hi 1.3 and S_lo about 2 times as wide, with the rail's capacitance in proportion |
 
 The first two rows are recorded as out of reach in the locked limits and are still simulated and
-printed. signoff/babrix.toml ends SIGNOFF OPEN on the first three rows, on amo_step at ss_cold and on
-the logic's flow rows, which are not built yet, and signoff/babrix_core_rc.toml on core_ron. signoff/babrix_core.toml and
+printed. With the pending list as committed, signoff/babrix.toml ends SIGNOFF OPEN on these rows,
+on excursion_phic and on the mode's rows above, signoff/babrix_core_rc.toml on core_ron and
+signoff/babrix_rail.toml on the two on-resistance rows; signoff/babrix_core.toml and
 signoff/babrix_decap.toml end SIGNOFF PASS. The strap and wiring figures are from `make extract` of
 commit 9c5ad82, whose layout is that of commit 5e43b68.
 
@@ -371,10 +569,8 @@ netlist of commit 9c5ad82, 2026-12-22, before the rail switches, which left less
 still). On Magic's resistance values the lumped netlist's A to B skew agreed with the RC netlist's
 within 0.03, 0.58 and 0.30 ps at tt, ss_hot and ss_cold on that commit.
 
-The supply switching mode stands at its first transistor design: its rail switches are schematics,
-and its corners, drawn switches, the logic's OpenROAD flow, its model and its section of this
-datasheet come next. The README's Supply switching mode section gives its pins and first figures. Every open item stands on the pending list (signoff/pending) with its
-figures and the run that made them.
+The supply switching mode is specified in its own section above. Every open item stands on the
+pending list (signoff/pending) with its figures and the run that made them.
 
 ## Layout
 

@@ -151,10 +151,10 @@ average drain efficiency is
 with N moves over the signal's length T. The drivers' charge comes from vdd, and it is counted in
 eta_avg although drain efficiency otherwise takes vddpa and vddpa_lo power alone.
 
-The select-to-rail delay spans 1.4 to 4.6 ns over the corners (amo_step's rail_delay_lo_ns and
-rail_delay_hi_ns in the sign-off run of commit 4313a04). The baseband aligns the phases with the
-middle of that span, so the model runs the signal with delta = +1.6 ns and -1.6 ns and prints the
-worse EVM. EVM and ACPR are taken after the signal returns to the 80 MHz grid through a Kaiser
+The select-to-rail delay spans 1.73 to 6.01 ns over the corners with the drawn rail switches
+(amo_step's rail_delay_lo_ns at ff_cold and rail_delay_hi_ns at ss_cold in the sign-off run of
+commit 62d5193). The baseband aligns the phases with the middle of that span, so the model runs the
+signal with delta = +2.14 ns and -2.14 ns and prints the worse EVM. EVM and ACPR are taken after the signal returns to the 80 MHz grid through a Kaiser
 (beta 10) resampling filter. Before predistortion means the AMO paper's decomposition (section II-A,
 eq. 1) with ideal sources on levels 1 and vddpa_lo / vddpa.
 
@@ -168,17 +168,20 @@ eq. 1) with ideal sources on levels 1 and vddpa_lo / vddpa.
 | the rail's move and Q_gate | benches/model_rail.sp | a transient of the same deck with the select to vddpa_lo at 20 ns and back at 100 ns; vdd's charge over each 80 ns beyond its current before the edge |
 | C_rail | benches/rail.sp | the rail bench of the sign-off, with each switch on |
 
-At tt (the model bench's run of commit 6ed26f2) R_rail is 0.164 ohm for S_hi and 0.499 ohm for
-S_lo, R_up rises from 1.38 ohm at vddpa to 2.94 ohm at vddpa_lo, C_rail is 38.7 and 29.5 pF and
-Q_gate 42.7 pC to vddpa_lo and 15.7 pC back, so a move costs 109 pJ to vddpa_lo and 70 pJ back. The
-rail deck puts the rail's midpoint 1.08 and 3.01 ns after the select edge, against amo_step's 1.6 and
-3.5 ns from the clock edge.
+At tt (`signoff sim signoff/babrix.toml model --corner tt` on the tree of commit 4739426, with the
+drawn rail switches from their C-only extraction) R_rail is 0.164 ohm for S_hi and 0.499 ohm for
+S_lo, R_up rises from 1.38 ohm at vddpa to 2.94 ohm at vddpa_lo, C_rail is 44.4 and 35.3 pF and
+Q_gate 47.5 pC to vddpa_lo and 17.2 pC back, so a move costs 124 pJ to vddpa_lo and 79 pJ back. The
+rail deck puts the rail's midpoint 1.32 and 3.96 ns after the select edge, against amo_step's 1.97
+and 4.35 ns from the clock edge. The C-only extraction leaves out the switches' straps, which the
+rail switch's own rows judge (0.299 and 0.673 ohm at tt with them, the note The drawn rail switch).
 
 ### Agreement with the transistors
 
 The model bench runs amo_levels and the peak bench on the whole amplifier at the corner, and with its
 phi_c run compares all four combinations. Run of `signoff sim signoff/babrix.toml model --corner tt`
-on commit 6ed26f2, repeated on commit 6adc842 with the same figures:
+on commit 6ed26f2, with the rail switches as schematics; the run on the tree of commit 4739426, with
+the drawn switches, gives the same transistor figures and the same model power within 0.01 dB:
 
 | combination | phi | output power, transistors (dBm) | model (dBm) | drain efficiency, transistors (%) | model (%) |
 |---|---|---|---|---|---|
@@ -195,20 +198,20 @@ Output power agrees within 0.22 dB (levels_error_db, held to 0.5 dB as at phi_c 
 The model's efficiency is up to 7.4 points low on a rail at vddpa_lo, more than at vddpa, so its
 average efficiency in the mode is a lower bound as in plain outphasing.
 
-On the 16-QAM signal (the same run):
+On the 16-QAM signal (the run on the tree of commit 4739426):
 
 | figure | plain outphasing | supply switching mode |
 |---|---|---|
-| average drain efficiency (%) | 43.9 | 55.5 |
+| average drain efficiency (%) | 43.9 | 55.4 |
 | the same without the rail moves' energy (%) | | 56.1 |
 | thresholds r_1, r_2 (of hi/hi's peak amplitude) | | 0.638, 0.813, branch A high in the mixed combination |
-| rail moves, both branches (per us), and their power (mW) | | 3.13, 0.28 |
-| EVM after predistortion (%) | 0.0007 | 0.22 |
-| ACPR after predistortion (dBc) | -51.9 | -47.8 |
-| EVM, ACPR before predistortion (%, dBc) | 0.94, -44.2 | 2.62, -35.5 |
+| rail moves, both branches (per us), and their power (mW) | | 3.13, 0.32 |
+| EVM after predistortion (%) | 0.0007 | 0.30 |
+| ACPR after predistortion (dBc) | -51.9 | -46.1 |
+| EVM, ACPR before predistortion (%, dBc) | 0.94, -44.2 | 2.66, -35.2 |
 
 The thresholds land at the tops of lo/lo and hi/lo, where each combination reaches phi = 90 degrees.
-The mode's EVM comes from the rails' moves and the 1.6 ns of misalignment, since plain outphasing
+The mode's EVM comes from the rails' moves and the 2.14 ns of misalignment, since plain outphasing
 through the same fine grid gives 0.0002 %. The datasheet's curves are in model.json under
 "amo": efficiency against output power in both modes, the amplitude distribution, each combination's
 AM-AM, AM-PM and efficiency, and the spectra before and after predistortion.
@@ -259,13 +262,16 @@ patch applied (commit af61656 for the model, 7cedc8a for ss_cold's phic run, the
 The model still agrees with the transistors within 0.15 dB at phi_c with the fault in place, because
 both see the same network, so model_phic does not catch it, and de_phic does at three corners.
 
-The fault tests/faults/rail_lo_narrow.patch enters S_lo of babrix_rail a tenth as wide (1.4 mm in
-280 fingers). The model reads it through its rail deck, and the row amo_de_avg catches it at tt:
-the model's average drain efficiency in the mode falls from 55.5 % to 52.8 % against its 55 %. The
-transistors lose more than the model on a rail at vddpa_lo with the narrow switch (1.2 dB more at
-lo/lo and 90 degrees), so levels_error_db rises to 1.21 dB and amo_model_levels fails as well
-(`signoff sim signoff/babrix.toml model --corner tt` on a copy of the tree of commit f440795 with the
-patch applied).
+The fault tests/faults/rail_b_on_sel_a.patch wires branch B's rail switch to sel_a in the top cell,
+as when branch A's line is copied and its select is not renamed. Both rails then follow branch A's
+select, so the transistor runs of hi/lo and lo/hi put both rails on one level while the model solves
+the combination asked for, and levels_error_db rises beyond the 0.5 dB of amo_model_levels
+(FAULTFIG). Plain outphasing is unchanged.
+
+An earlier fault entered S_lo a tenth as wide in the schematic of babrix_rail, and amo_de_avg caught
+it (55.5 % falling to 52.8 % on the schematic switches, commit f440795). Once the rail switch was
+drawn, the patched schematic no longer matched its extraction, so that fault could not run, and a
+drawn S_lo a tenth as wide does not fit the block's drivers; the wiring slip above replaced it.
 
 ## What the model leaves out
 

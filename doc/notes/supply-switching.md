@@ -4,10 +4,11 @@ In the supply switching mode each branch's output pmos takes its rail from vddpa
 (2/3 of vddpa), chosen clock by clock by the logic babrix_amo, so that a symbol of low amplitude is
 built at a smaller outphasing angle on the lower rail (Godoy et al., "A 2.5-GHz Asymmetric
 Multilevel Outphasing Power Amplifier in 65-nm CMOS", sections II and III). This note covers the
-first transistor design of the rail switches, what the first runs show, and the logic's way through
-the OpenROAD flow. The figures are from the sign-off run of commit 4313a04 at tt, and those of the
-benches that the sign-off does not run (amo_step_one, package_step and rail) from `make transitions`
-on the same tree. The flow's section names its own run.
+transistor design of the rail switches, the mode over the corners, and the logic's way through the
+OpenROAD flow. The first tables are from the sign-off run of commit 4313a04 at tt, with the rail
+switches as schematics, and those of the benches that the sign-off did not run then (amo_step_one,
+package_step and rail) from `make transitions` on the same tree. The section on the corners gives the
+sign-off run of commit 62d5193, with the switches drawn. The flow's section names its own run.
 
 ## Rail switch
 
@@ -146,20 +147,45 @@ it sets. A low-threshold pmos is no way out either: the kit's pfet_01v8_lvt has 
 0.35 um of channel, and there 2.4 mm carries 53 mA in the same .op at ss and -40 C. The row amo_step
 stays unmet at ss_cold with -12.22 dB.
 
+## The mode over the corners
+
+The sign-off run of commit 62d5193 runs amo_step, amo_levels and package_step at every corner and
+null_lo in 20 mismatch samples at tt, with both rail switches from their C-only extraction (the note
+The drawn rail switch). The drawn switches change no figure of plain outphasing beyond the last digit
+and leave the step at tt at -4.06 dB, but their wiring slows the moves: the clock edge to the rail's
+midpoint is 1.97 and 4.35 ns at tt (1.6 and 3.5 ns with the schematic switches) and 1.73 to 6.01 ns
+over the corners, and the output settles within 0.1 dB in 7.2 and 6.6 ns at tt and 10.7 ns at
+ss_hot after the move to vddpa_lo, against 10 ns. The first clock after a move holds its level
+within 1.5 dB of the settled one at every corner but ss_cold, where the mode fails as above. Over
+the first clock back on vddpa the drain efficiency is 51.8 % at ss_hot and 50.6 % at ss_cold against
+55 %, because that clock holds the 5.8 to 6.0 ns until the rail's midpoint, in which the output
+runs low while the supplies deliver.
+
+With both rails on vddpa_lo the null at tt is 27.6 dB, against 44.1 dB on vddpa, and 24.39 dB in the
+worst of 20 mismatch samples (two under 25 dB). The weaker output pmos moves each branch's edges by a
+different amount, and the lag set for the null on vddpa leaves 1.7 ps of skew on vddpa_lo. A lag
+serves only one level, and the mode's predistortion tables take each combination's own phase.
+
 ## Budgets missed
 
-The rail holds about 30 to 40 pF against the architecture's 15 pF, because switches sized like
-straps carry gate overlap and junctions in proportion. With ideal supplies this costs nothing that
-the benches see, because the load drains the rail during the break before make.
+The rail holds 44.4 pF with S_hi on and 35.3 pF with S_lo on at tt with the drawn switches (38.7
+and 29.5 pF with the schematic ones) against the architecture's 15 pF, because switches sized like
+straps carry gate overlap and junctions in proportion, and the drawn rail adds 8.3 pF of wiring.
+With ideal supplies this costs no charge, because the load drains the rail during the break before
+make, but it slows the moves.
 
-Through the package (amo_step's move in package_step, `make transitions`) the supplies move by up to 6.2 % against
-2 %, each taken against the die's vss, and the output settles in 20.1 ns and 12.8 ns against 10 ns.
-The cause is not the rail's charge but the step of the supply currents themselves: about 75 mA
-leaves vddpa and appears on vddpa_lo within a few ns, and the bond wire's 1 nH rings against the
-345 pF array near 270 MHz with an amplitude of about I (L/C)^(1/2), or 0.13 V, damped only by the
-wire's and the array's resistance. Slower ramps can't help without breaking the settling budget, so
-the fix lies in the decoupling or its damping, which comes with the package benches at every
-corner.
+Through the package (package_step at every corner in the sign-off run of commit 62d5193) a move
+takes vddpa down by 4.2 to 6.0 %, vddpa_lo up by 4.1 to 5.7 % and vdd down by 2.0 to 4.5 % against
+2 %, each against the die's vss, and the output settles in 12.6 to 26.2 ns against 10 ns. The cause
+is the step of the supply currents: at tt about 47 mA leaves vddpa and 29 mA appears on vddpa_lo
+within a few ns (the branches' mean currents at 90 degrees on each level, peak and amo_levels), and each bond
+wire's 1 nH rings against its 345 pF array near 270 MHz with an amplitude of about I (L/C)^(1/2),
+1.7 ohm times the step, damped only by the wire's and the array's resistance. The rail's own charge
+adds to the step, and the measured moves come out at 1.3 to 1.4 times that estimate. Holding 2 %
+(36 mV on vddpa, 24 mV on vddpa_lo) then needs (L/C)^(1/2) under about 0.57 ohm, some nine times the
+array's capacitance, or a damping network of about 1.7 ohm in series with a few nF, and slower ramps
+can't help without breaking the settling budget. vdd, which refills the gate drivers' reservoir
+after each move, moves too. The three package_step rows stand on the pending list.
 
 When branch A's rail alone switches (amo_step_one, `make transitions`), branch B's drain fundamental moves by 0.35 dB
 and 1.5 degrees against 0.2 dB, through the combiner while branch A's rail floats.
