@@ -39,3 +39,14 @@ min 30 s on its own. CI took 14 min 9 s of its 30-minute aim on 8 cores in its l
 9c5ad82) and 18 min 19 s in the run described below (commit 1714437). In that run the longest checks
 were the whole-amplifier configuration's spec check (548 s), the RC configuration's spec check (591
 s), and the array's spec check (461 s) after its RC extraction (401 s).
+
+The mode's corners, its drawn switches, its flow and its model add to that. In the sign-off run of
+commit 62d5193 the whole-amplifier configuration's spec check took 1822 s: amo_step, amo_levels and
+package_step run at all four corners, null_lo in 20 mismatch samples at tt, the model bench at tt
+about 5.5 minutes of CPU with the mode (about 3 minutes at the other corners), amo_burst about 16
+minutes of CPU in one process, and amo_flow about 2.5 minutes of wall time for the stock flow and
+both timing runs. signoff/babrix_rail.toml takes about 3 minutes (DRC, LVS, its RC extraction and
+three operating points on the lumped netlist), and `make extract` gains about 10 minutes for the
+rail switch's C-only and RC extractions. An operating point on Magic's full RC netlist of the rail
+switch (7,500 fingers, 230,000 resistors) had not finished after 30 minutes and took 6.4 GB, so the
+rail switch's rows read the lumped netlist (the note The drawn rail switch).

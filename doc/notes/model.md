@@ -266,7 +266,8 @@ The fault tests/faults/rail_b_on_sel_a.patch wires branch B's rail switch to sel
 as when branch A's line is copied and its select is not renamed. Both rails then follow branch A's
 select, so the transistor runs of hi/lo and lo/hi put both rails on one level while the model solves
 the combination asked for, and levels_error_db rises beyond the 0.5 dB of amo_model_levels
-(FAULTFIG). Plain outphasing is unchanged.
+(2.33 dB at tt, `signoff sim signoff/babrix.toml model --corner tt` on a copy of the tree of commit
+4739426 with the patch applied). Plain outphasing is unchanged.
 
 An earlier fault entered S_lo a tenth as wide in the schematic of babrix_rail, and amo_de_avg caught
 it (55.5 % falling to 52.8 % on the schematic switches, commit f440795). Once the rail switch was
