@@ -70,7 +70,7 @@ extract: layout
 		--cell babrix_decap --nets supply --lump supply vss
 	python3 scripts/loop_inductance.py build/gds/babrix_core.gds build/gds/babrix_decap.gds --out build/loop/loop.spice
 	$(MAKE) rail
-	signoff extract signoff/babrix_rail.toml babrix_rail
+	signoff extract extra/rail_rc.toml babrix_rail
 	cp build/extracted/babrix_rail.spice build/rc/babrix_rail.spice
 	python3 -m babrix.extraction build/rc/babrix_rail.spice build/rc/babrix_rail_lumped.spice \
 		--cell babrix_rail --nets rail --lump rail vddpa vddpa_lo | tee build/rc/rail_straps.txt

@@ -68,7 +68,7 @@ fingers' licon contacts and diffusion on that side.
 | rail | 0.029 | both switches' drains |
 
 These figures come from the last two steps of `make extract` (`signoff extract
-signoff/babrix_rail.toml` and `python3 -m babrix.extraction ... --lump rail vddpa vddpa_lo`) on the
+extra/rail_rc.toml` and `python3 -m babrix.extraction ... --lump rail vddpa vddpa_lo`) on the
 layout of commit 4daf20c. The labels added since then change no shape.
 
 ## On-resistance
