@@ -300,11 +300,11 @@ from its runs (doc/plots, committed).
 | cells/ | one block a file: babrix_rx, babrix_taper, babrix_lag (with branch A's lag load), babrix_core (as the unit slices that are drawn), babrix_net, babrix_decap (as the drawn array), babrix_rail, and the top babrix |
 | rtl/ | the logic of the supply switching mode, babrix_amo, and its top level for ngspice's d_cosim |
 | flow/ | the stock OpenROAD flow's configuration for babrix_amo, its constraints and hooks, the script that runs the flow, and the timing of one corner |
-| layout/ | the klayout.db scripts that draw babrix_core and babrix_decap |
+| layout/ | the klayout.db scripts that draw babrix_core, babrix_decap and babrix_rail |
 | benches/ | ngspice testbenches: the whole-amplifier benches share inputs.spice and their control scripts and take their supplies from amplifier.spice (ideal) or package.spice; the step benches include amo_logic.spice, which runs the logic through d_cosim; core.sp and decap.sp are the drawn blocks' own benches |
-| babrix/ | the spectrum measurement, the benches' post scripts (the rail step's in babrix/step.py), the runners of the logic bench and the flow bench, the merged extraction, the output devices' own nodes in a netlist of the core, the strap and drive-net resistance of an RC extraction, and the model: the network and switch model, the 16-QAM signal with predistortion, the noise estimate and the model's command bench |
-| signoff/ | the sign-off configurations (the whole amplifier, the drawn core C-only and with its RC extraction, and the decoupling array), the locked limits and the pending list |
-| extra/ | configurations run outside CI: the crossings and the runs on the RC netlist |
+| babrix/ | the spectrum measurement, the benches' post scripts (the rail step's in babrix/step.py), the runners of the logic bench and the flow bench, the merged extraction, the output devices' own nodes in a netlist of the core, the strap and drive-net resistance of an RC extraction, and the model: the network and switch model, the 16-QAM signal with predistortion, the supply switching mode on that signal (babrix/amo.py), the noise estimate, the model's command bench and the 16-QAM burst on transistors (babrix/burst.py) |
+| signoff/ | the sign-off configurations (the whole amplifier, the drawn core C-only and with its RC extraction, the decoupling array and the rail switch), the locked limits and the pending list |
+| extra/ | configurations run outside CI (the crossings and the runs on the RC netlist) and the rail switch's two extractions for `make extract` |
 | tests/ | pytest cases, test inputs in tests/cases, the logic's self-checking bench and reference model in tests/amo, and the planted faults in tests/faults |
 | doc/ | the datasheet and its plots, the design review, one note per design failure, missed limit, study or model, one record per attempt at a missed limit, and the layout pictures |
 | scripts/ | junction areas for fingered devices, the strap resistance and its lumped netlist, the loop inductance estimate, the layout pictures, and the datasheet's plots |

@@ -597,10 +597,24 @@ a 1.04 pF cap_mim_m3_1 unit, so 840 fingers and 70 MIM units in all, 7.6 fF/um2 
 column in each cell ties the substrate. The supply planes on met4 and met5 lie over the vss plane on
 met3, and all three reach the whole south edge.
 
+![babrix_rail](rail.png)
+
+babrix_rail measures 167.3 by 345.4 um, one a branch. From south to north it holds the rail band
+that faces the core (met5 over met4 along the whole south edge), S_hi (20 rows of 200 fingers of
+5 um, in an n-well on vddpa) and S_lo (20 rows of 140 fingers, in an n-well on the rail) side by
+side, each row over its own n-tap strip, the gate drivers about a channel of met3 tracks, and the
+reservoir of 5 by 8 decoupling units with its res_high_po feed resistor. vddpa runs on met3 over
+S_hi and on met4 to the west edge, vddpa_lo the same over S_lo to the east edge. The port straps
+measure 0.102 ohm on vddpa, 0.101 ohm on vddpa_lo and 0.029 ohm on the rail, each with the fingers'
+contacts on its side, from the RC extraction (`make extract`). signoff/babrix_rail.toml finds no
+DRC error in KLayout's or Magic's rules and an LVS match. The note The drawn rail switch gives the
+floorplan and the figures.
+
 In the floorplan the vddpa array's south edge abuts the core's north edge, centred, and the vdd
 array, turned 90 degrees counter-clockwise, abuts the core's west edge with its south edge, centred.
-The loop estimates assume this placement. The top level that joins the core and the arrays is not
-drawn in this release. The receivers, tapers and lag stages are not drawn either, since they are
+Each rail switch is to sit beside its rail spine of the core, between the core and the arrays, with
+its rail band facing the core; the loop estimates do not include it yet. The top level that joins
+the core, the arrays and the rail switches is not drawn in this release. The receivers, tapers and lag stages are not drawn either, since they are
 small and covered by wire-load estimates. The network's inductors are lumped models outside the drawn
 blocks, and C_ra and C_B are schematic MIM arrays.
 
@@ -611,7 +625,7 @@ blocks, and C_ra and C_B are schematic MIM arrays.
 | extraction in the sign-off | C-only (signoff/babrix_core.toml) and RC (signoff/babrix_core_rc.toml) | RC (signoff/babrix_decap.toml) |
 | wiring capacitance | 4.2 pF over all nets | 8.7 pF between supply and vss |
 
-Density and antenna rules are not run on either block.
+Density and antenna rules are not run on the drawn blocks.
 
 The output switches see their straps only on the RC extraction. The core bench reads the largest
 switch at 1.38, 1.74 and 1.12 ohm at tt, ss_hot and ff_cold on the C-only extraction and at 2.09,
